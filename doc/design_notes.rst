@@ -1,0 +1,128 @@
+Design notes
+============
+
+Failures met while designing, with their cause and fix, in the order they were met.
+
+Slow whole-macro transients
+---------------------------
+
+*Failed:* a first run of the array level with its controls driven by sources took 100 s of CPU
+for 28 ns of transient at tt, which would have put array64 near three hours.
+
+*Cause:* the deck's ``.tran`` step of 10 ps also capped ngspice's internal step at 10 ps, so
+the 1,800 BSIM4 devices were evaluated at least 2,800 times even where nothing moved.
+
+*Fix:* the benches give a step of 0.05 to 0.1 ns, so the time step follows the edges. The same
+28 ns then took 25 to 28 s.
+
+Bitcell leakage
+---------------
+
+*Failed:* at ff, 85 C, with both bitlines at 0 V as in sleep, a cell drawn with 0.15 um devices
+leaked 3.7 nA, which is most of the cell budget of the sleep row for 256 cells.
+
+*Cause:* short-channel leakage of the access and pull-down devices at minimum length.
+
+*Fix:* every device of the cell is 0.25 um long. The same cell then leaks 0.07 nA.
+
+Read current with the amplifiers standing on
+--------------------------------------------
+
+*Failed:* ``read50`` at tt gave 232 uA against the 200 uA of the specification (schematic,
+``signoff sim signoff/pecsel.toml read50 --corner tt``).
+
+*Cause:* SAEN stands high while the macro is awake (review case N1), so each sense amplifier
+drew its access current between accesses too. An operating point of one amplifier at tt with
+the lines at the precharge level showed 70 uA: 36 uA in M1 through a footer of 1 um, 13 uA in
+I1 held at its trip point by the auto-zero short, and 20 uA in the first two output inverters,
+whose input sat at I1's trip point.
+
+*Fix:* the footer is 2 um long, and the first output stage is a NOR with the auto-zero signal,
+so it draws nothing while I1 is shorted. I1 was also made a 0.42/0.8 pair at first, which gave
+134 uA in ``read50``, but it had to go back to its first size (see the full-swing reads at ss
+below). ``read50`` at tt then gave 155 uA.
+
+Stimulus times past 1 us
+------------------------
+
+*Failed:* ngspice warned of non-increasing PWL time points in ``array64``.
+
+*Cause:* the stimulus writer printed times with four significant digits, so an edge at
+1418.1 ns became 1418 ns, its 100 ps ramp vanished, and inputs past 1 us moved by up to 0.5 ns
+towards the clock edge.
+
+*Fix:* times are printed in nanoseconds with four decimals, and a test checks the order and
+the ramp of edges past 1 us.
+
+Run time of the whole-macro benches
+-----------------------------------
+
+*Failed:* ``array64`` was planned at under 20 minutes and ``rows16`` at under 10 minutes a
+corner. A first run of ``array64`` was on course for about 90 minutes, and ``rows16`` took 22 to
+28 minutes a corner in the first whole sign-off run, six runs sharing the machine.
+
+*Cause:* timing cut-down copies of the ``array64`` deck showed three costs. ngspice lowers
+``trtol`` from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, which doubled
+the cost of each simulated nanosecond in ``array64`` alone. Reading the ``array64`` deck takes
+about 2 minutes before the first time point, with or without its ``.ic`` lines (the cause was
+not found). After that, every bench pays about 0.9 s of CPU for each simulated nanosecond of the
+whole macro at tt, and ``array64`` simulates 2.8 us, ``rows16`` 0.7 us. A larger maximum step
+(0.25 ns) or ``reltol`` of 2e-3 changed the time by less than 5%, and ``method=gear`` made it
+slower.
+
+*Fix:* ``array64`` sets ``xtrtol=7``, so it runs at the same tolerance as the other benches. It
+then took 42 minutes in the sign-off run and stays over its plan. The pattern is fixed by the
+specification, so the length could not be cut. ``rows16`` is over its plan for the same reason.
+
+Systematic offset at fs
+-----------------------
+
+*Failed:* at fs, 1.98 V, 85 C the nominal ``sense`` run read +20 mV with I1's input moving only
+-0.2 mV, against -83 mV for -20 mV, and 6 of the 40 mismatch samples read +20 mV wrongly. The
+40 mV row still held at fs, with I1 moving at least 27 mV in every sample. The 20 mV row is a
+stretch goal.
+
+*Cause:* a waveform of the nominal run showed the hold node rising by 5 mV as S1 opened, which
+starves M2 in phase two. S1's pMOS gate (zerob) rises one inverter before its nMOS gate falls,
+so the pMOS releases its charge first and the half-area dummies, gated by the later signals,
+do not take it back in time. DLB also falls by 11 to 17 mV as S3 closes, but full-size dummies
+on DL and DLB made the offset worse (I1 moved -3 mV for +40 mV), so the hold node was the term
+to fix.
+
+*Fix:* S1's pMOS went from 0.84/0.15 to 0.63/0.2. Nominal runs of copies of the ``sense`` deck,
+one per corner, then gave these moves of I1's input for +40 and -40 mV: ff 78 and -74 mV, fs 67 and -103 mV,
+sf 169 and -106 mV, tt 111 and -92 mV, ss 91 and -105 mV. A pMOS of 0.42/0.3 went too far the
+other way (ff 100 and -41 mV).
+
+Operating point at 1.62 V, -40 C
+--------------------------------
+
+*Failed:* in the first whole sign-off run, ``rows16`` at sf did not finish within its 40
+minutes, and at ss it took 28 minutes against 22 to 26 at the other corners.
+
+*Cause:* the operating point of the whole macro did not converge at ss and sf. ngspice fell back
+to dynamic and then true gmin stepping, which took about 5 minutes, and the point it found had
+every kit input buffer at mid-rail with 0.55 A flowing from VDDL. The transient then started
+from that state.
+
+*Fix:* every whole-macro bench starts with ``uic`` from the preloaded cells (Q and QB both
+set), the reset state of the sequencer and 0 V elsewhere, as at power-up. The first 20 ns of
+``rows16`` at sf then took 113 s in all, against 391 s with the operating point.
+
+Full-swing reads at ss
+----------------------
+
+*Failed:* with the second stage I1 shrunk to 0.42/0.8 (see the read current above), 14 of 40
+mismatch samples of ``sense`` at ss latched a full-swing read wrongly (``wrong_full``).
+
+*Cause:* in a full-swing read DL is near 0 V at the end of phase one, so M1 is off and the hold
+node drifts. When S3 closes, M1's gate rises by 0.75 V and its gate-drain capacitance kicks the
+drain up by 40 to 80 mV. At ss, -40 C M1 carries only about 2 uA, so the drain takes 3 ns to come
+back, and a weak I1 passes the kick to SAO before LAT opens.
+
+*Fix:* I1 is back at 0.84/0.5 and 0.42/0.5. This cured 13 of the 14 samples, and read50 rose
+from 134 to 155 uA. Three further attempts on the last one (seed 15 of
+``signoff sim --out build/signoff/sense40 signoff/pecsel.toml sense --corner ss``), each with I1
+at its first size, all still latched it wrongly: a footer of 0.84/1, a footer of 1.26/2, and M1
+at 3/0.2. In the last 40-sample run at ss, 1 of 40 samples still reads a full swing wrongly,
+which is listed as open.
