@@ -40,7 +40,9 @@ proc main {bench path} {
                     figure wake_reset_errors [measure::final_errors $waves $expected $vdd]
                     continue
                 }
-                set wake [measure::wake_time $waves $expected $vdd 0 $end]
+                # The runs start with uic, so the input buffers' outputs move during the first
+                # 0.1 ns. PD's fall is looked for only after reset is released at 4 ns.
+                set wake [measure::wake_time $waves $expected $vdd 4e-9 $end]
                 figure t_wake_${case}_ns [expr {1e9 * $wake}]
                 if {$wake > $worst} { set worst $wake }
             }

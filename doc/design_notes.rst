@@ -126,3 +126,15 @@ from 134 to 155 uA. Three further attempts on the last one (seed 15 of
 at its first size, all still latched it wrongly: a footer of 0.84/1, a footer of 1.26/2, and M1
 at 3/0.2. In the last 40-sample run at ss, 1 of 40 samples still reads a full swing wrongly,
 which is listed as open.
+
+Wake-up measured from power-up
+------------------------------
+
+*Failed:* after the benches moved to ``uic``, ``wakeup`` at sf gave 26.1 ns against 15 ns.
+
+*Cause:* the measurement, not the circuit. Under ``uic`` the kit buffer that drives PD starts
+at 0.9 V and dips below half the supply for a few picoseconds before it rises, so the script
+took that dip for PD's fall. The read itself ended 11.1 ns after the real fall.
+
+*Fix:* PD's fall is looked for only after reset is released at 4 ns, and a test keeps an early
+dip out of the measurement. The same waveforms then give 10.77 ns at sf.

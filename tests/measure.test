@@ -234,6 +234,13 @@ test wake-known {wake-up runs from PD's fall to the last correct bit} -body {
     format %.3f [expr {1e9 * [measure::wake_time $waves 15 1.8 0 1e-6]}]
 } -result 11.000
 
+test wake-window {a dip of PD before the window is not taken for its fall} -body {
+    set waves [build v(pd) {0 1.8 0.01e-9 0.5 0.02e-9 1.8 10e-9 1.8 10.02e-9 0 1e-6 0} \
+        v(q0) [steps 1.8 0 {19e-9}] v(q1) [steps 1.8 0 {20e-9}] v(q2) [steps 1.8 0 {21e-9}] v(q3) [steps 1.8 0 {19.5e-9}]]
+    list [format %.3f [expr {1e9 * [measure::wake_time $waves 15 1.8 4e-9 1e-6]}]] \
+        [format %.3f [expr {1e9 * [measure::wake_time $waves 15 1.8 0 1e-6]}]]
+} -result {11.000 21.003}
+
 test wake-wrong-way {a bit that moves the wrong way fails} -body {
     set waves [build v(pd) [steps 1.8 1.8 {10e-9}] \
         v(q0) [steps 1.8 1.8 {19e-9}] v(q1) [steps 1.8 0 {20e-9}] v(q2) [steps 1.8 0 {21e-9}] v(q3) [steps 1.8 0 {19.5e-9}]]

@@ -32,12 +32,33 @@ with estimated wire loads.
 
 ## Results
 
-Figures from `signoff run -j 6 signoff/pecsel.toml` on the schematic (run of 2026-12-24, the
-last full run in `build/signoff/pecsel/report.json`). Every figure is from transistors of the
+Figures from `make check` (`signoff run -j 7 signoff/pecsel.toml`) on a clean clone, on the
+schematic, run of 2026-12-24, 41 minutes on 8 cores. Every figure is from transistors of the
 kit, with the sequencer as its synthesised kit-cell netlist, except array64, where the same RTL
 runs in Icarus through d_cosim.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench, corners |
+|---|---|---|---|
+| 64 words, checkerboard and inverse | 0 wrong bits | 0 | array64, tt |
+| 16 words, one per row | 0 wrong bits | 0 at every corner | rows16, all five |
+| Read access | at most 8 ns | 6.93 ns at -40 C, 6.83 ns at 85 C | access, ss at 1.62 V |
+| +-40 mV sensed | 0 wrong | 0 in 200 samples | sense, all five, 40 samples each |
+| 40 mV stimulus | 40 to 44 mV | 41.36 to 42.28 mV | sense |
+| Wake-up | at most 15 ns | 10.90 ns worst (ss) | wakeup, all five |
+| Retention sleep current | at most 3 uA | 0.31 uA | sleep, ff |
+| Read current at 50 MHz | at most 200 uA | 154 uA | read50, tt |
+| Model access against transistors | within 10% | not built yet | |
+| Sequencer bench, reset, slack, routing | 0 failures, no unknowns, no negative slack | not sign-off benches yet | |
+| +-20 mV sensed (stretch) | 0 wrong | missed, 9 of 40 samples wrong at sf | sense |
+| Sleep current (stretch) | at most 1.5 uA | 0.31 uA | sleep, ff |
+| Q changes only while LAT is high (own) | 0 | 0 | rows16, all five |
+| Cells kept through wake-up by PD and reset (own) | 0 lost | 0 | wakeup, all five |
+| Read after a wake-up by reset (own) | 0 wrong bits | 0 | wakeup, all five |
+| Cells kept through a reset during a read (own) | 0 lost | 0 | resetread, ss and ff |
+
+The wake-up figures come from the waveforms of that run, measured again after a fix to the
+measurement (see the design notes). In the run itself the script took a power-up dip of PD for its
+fall and printed 26.1 ns at sf.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -117,8 +138,7 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 The whole-macro benches are long because every simulated nanosecond of the macro costs about
 0.9 s of CPU at tt, and more at 1.62 V, -40 C. array64 simulates 2.8 us and rows16 0.7 us, and
 the patterns are fixed, so both stay over the 20 and 10 minutes that were planned for them. The
-whole sign-off run takes about 50 minutes on 8 cores with seven runs at once, over the 45 minutes
-that were planned. The design notes give the measurements.
+whole sign-off run took 41 minutes on 8 cores with seven runs at once. The design notes give the measurements.
 
 ## Files
 
