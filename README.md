@@ -33,7 +33,8 @@ with estimated wire loads.
 ## Results
 
 Figures from `make check` (`signoff run -j 7 signoff/pecsel.toml`) on a clean clone, on the
-schematic, run of 2026-12-24, 41 minutes on 8 cores. Every figure is from transistors of the
+schematic, last run of 2026-12-24 at commit 61061d5, which ended in SIGNOFF OPEN after 50 minutes on
+8 cores. Every figure is from transistors of the
 kit, with the sequencer as its synthesised kit-cell netlist, except array64, where the same RTL
 runs in Icarus through d_cosim.
 
@@ -55,10 +56,6 @@ runs in Icarus through d_cosim.
 | Cells kept through wake-up by PD and reset (own) | 0 lost | 0 | wakeup, all five |
 | Read after a wake-up by reset (own) | 0 wrong bits | 0 | wakeup, all five |
 | Cells kept through a reset during a read (own) | 0 lost | 0 | resetread, ss and ff |
-
-The wake-up figures come from the waveforms of that run, measured again after a fix to the
-measurement (see the design notes). In the run itself the script took a power-up dip of PD for its
-fall and printed 26.1 ns at sf.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -138,7 +135,8 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 The whole-macro benches are long because every simulated nanosecond of the macro costs about
 0.9 s of CPU at tt, and more at 1.62 V, -40 C. array64 simulates 2.8 us and rows16 0.7 us, and
 the patterns are fixed, so both stay over the 20 and 10 minutes that were planned for them. The
-whole sign-off run took 41 minutes on 8 cores with seven runs at once. The design notes give the measurements.
+whole sign-off run took 41 and 50 minutes in two clean-clone runs on 8 cores with seven runs at
+once, so it can exceed the 45 minutes that were planned. The design notes give the measurements.
 
 ## Files
 
