@@ -3,11 +3,11 @@
 SHELL := /bin/bash
 export TMPDIR := /tmp
 
-BENCHES := array64 rows16 access sense wakeup sleep read50 resetread
+BENCHES := array64 rows16 access sense wakeup sleep read50 resetread writes
 
 # each whole-macro run holds about 3 GB, so seven at once fit in 24 GB
 JOBS ?= 7
-STIMULI := $(addprefix build/stim/,$(addsuffix .inc,array64 rows16 access read50 wakeup sleep resetread))
+STIMULI := $(addprefix build/stim/,$(addsuffix .inc,array64 rows16 access read50 wakeup sleep resetread writes))
 
 .PHONY: all array stim test signoff check array64 clean
 

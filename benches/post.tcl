@@ -49,6 +49,17 @@ proc main {bench path} {
             figure t_wake_ns [expr {1e9 * $worst}]
             figure cells_lost $lost
         }
+        writes {
+            set accesses [pattern::accesses $bench]
+            set end [lindex [dict get $waves time] end]
+            set cells [waves::read [file join [file dirname $path] cells.txt]]
+            figure errors [measure::errors $waves $accesses $vdd]
+            # Under uic every wordline lifts by 70 to 80 mV in the first 0.6 ns while the decoder
+            # settles from 0 V, so the peak is taken only after reset is released.
+            set peak [measure::wordline_peak $waves $accesses $pattern::reset_release $end]
+            figure wl_peak_mv [expr {1e3 * $peak}]
+            figure cells_changed [measure::cells_changed $cells [pattern::preload $bench] $accesses $vdd]
+        }
         resetread {
             set cells [waves::read $path]
             figure cells_lost [measure::cells_lost $cells [pattern::preload $bench] $vdd]

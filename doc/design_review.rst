@@ -59,7 +59,9 @@ First review of the plan
        30 to 60 ps during a write.
      - serious
      - rowdec delays WLEN through a chain that copies the address path plus two gates.
-     - ``rows16`` and ``array64`` print the peak of every unselected wordline
+     - ``writes`` moves the row address at the edge of a write at every corner, with the
+       sequencer's kit-cell netlist (rows ``write_pair_wordlines`` and
+       ``write_pair_keeps_cells``). ``rows16`` prints the same peak
    * - R7
      - S3 leaves M1's gate at the previous read's DLB, and charge sharing then moves DL by 65 to
        160 mV when S2 closes in the next access.

@@ -220,11 +220,78 @@ test peak-unselected {only rows other than the addressed one count} -body {
     format %.3f [measure::unselected_peak [build {*}$signals] [list $access]]
 } -result 0.250
 
+# wordlines for the writes pattern: each row low, with pulses given as {row start end level}
+proc wordline_waves {pulses} {
+    set signals {}
+    for {set row 0} {$row < 16} {incr row} {
+        set points {0 0}
+        foreach pulse $pulses {
+            lassign $pulse pulse_row start end level
+            if {$pulse_row != $row} continue
+            lappend points $start 0 [expr {$start + 20e-12}] $level [expr {$end - 20e-12}] $level $end 0
+        }
+        lappend points 1e-7 0
+        lappend signals v(xm.xarr.wl$row) $points
+    }
+    return [build {*}$signals]
+}
+
+test peak-run-selected {a row high during its own access does not count} -body {
+    set accesses [pattern::accesses writes]
+    set waves [wordline_waves [list [list 5 12e-9 17e-9 1.8] [list 10 22e-9 27e-9 1.8]]]
+    measure::wordline_peak $waves $accesses 0 1e-7
+} -result 0.0
+
+test peak-run-known {a pulse on the last row as the next access starts is counted} -body {
+    set accesses [pattern::accesses writes]
+    set waves [wordline_waves [list [list 5 12e-9 17e-9 1.8] [list 5 21.1e-9 21.2e-9 0.35] \
+        [list 10 22e-9 27e-9 1.8]]]
+    format %.3f [measure::wordline_peak $waves $accesses 0 1e-7]
+} -result 0.350
+
+test peak-run-idle {every row counts before the first access and after the last} -body {
+    set accesses [pattern::accesses writes]
+    list [format %.3f [measure::wordline_peak [wordline_waves {{5 2e-9 3e-9 0.2}}] $accesses 0 1e-7]] \
+        [format %.3f [measure::wordline_peak [wordline_waves {{10 60e-9 61e-9 0.3}}] $accesses 0 1e-7]] \
+        [format %.3f [measure::wordline_peak [wordline_waves {{10 60e-9 61e-9 0.3}}] $accesses 0 50e-9]]
+} -result {0.200 0.300 0.000}
+
+test peak-run-order {the higher of two pulses is the peak in either order} -body {
+    set accesses [pattern::accesses writes]
+    set first [wordline_waves {{5 21.1e-9 21.2e-9 0.4} {0 33e-9 34e-9 0.15}}]
+    set second [wordline_waves {{5 21.1e-9 21.2e-9 0.15} {0 33e-9 34e-9 0.4}}]
+    list [format %.3f [measure::wordline_peak $first $accesses 0 1e-7]] \
+        [format %.3f [measure::wordline_peak $second $accesses 0 1e-7]]
+} -result {0.400 0.400}
+
+test peak-run-missing {a wordline missing from the waveform fails} -body {
+    set waves [wordline_waves {}]
+    dict unset waves v(xm.xarr.wl15)
+    measure::wordline_peak $waves [pattern::accesses writes] 0 1e-7
+} -returnCodes error -match glob -result {*no vector v(xm.xarr.wl15)}
+
 test q-outside-lat {a change of Q while LAT is low is counted, one inside is not} -body {
     set waves [build v(xm.lat) [steps 1.8 0 {10e-9 12e-9}] \
         v(q0) [steps 1.8 0 {11e-9 20e-9}] v(q1) [steps 1.8 0 {}] v(q2) [steps 1.8 0 {}] v(q3) [steps 1.8 0 {}]]
     measure::changes_outside_lat $waves 1.8
 } -result 1
+
+test pattern-writes {back-to-back writes to new rows and columns, each over the inverse data} -body {
+    set accesses [pattern::accesses writes]
+    set preload [pattern::preload writes]
+    lassign $accesses first second
+    set word1 [dict get $first word]
+    set word2 [dict get $second word]
+    set data1 [dict get $first data]
+    set data2 [dict get $second data]
+    set row1 [expr {$word1 >> 2}]
+    set column2 [expr {$word2 & 3}]
+    list [lmap access $accesses { dict get $access op }] [lmap access $accesses { dict get $access edge }] \
+        [expr {$row1 != $word2 >> 2}] [expr {($word1 & 3) != $column2}] \
+        [expr {[dict get $preload $word1] ^ $data1}] [expr {[dict get $preload $word2] ^ $data2}] \
+        [expr {[dict get $preload [expr {4 * $row1 + $column2}]] ^ $data2}] \
+        [lmap access [pattern::expected_reads $accesses] { list [dict get $access word] [dict get $access data] }]
+} -result {{write write read read} {5 10 15 21} 1 1 15 15 15 {{22 9} {41 5}}}
 
 # wake-up
 
@@ -255,6 +322,33 @@ test cells-lost {a cell that differs from its preload at the end is counted} -bo
     lappend signals xm.xarr.xc_1_13.q [list 0 1.8 1e-8 0]
     measure::cells_lost [build {*}$signals] $preload 1.8
 } -result 1
+
+# cells of words 0 (row 0, column 0) and 5 (row 1, column 1), all low, with some high at the end
+proc cell_waves {high} {
+    set signals {}
+    foreach {row column} {0 0 1 1} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set node xm.xarr.xc_${row}_[expr {4 * $bit + $column}].q
+            set end [expr {$node in $high ? 1.8 : 0}]
+            lappend signals $node [list 0 0 1e-8 $end]
+        }
+    }
+    return [build {*}$signals]
+}
+
+test cells-changed {a changed cell counts unless its word was written} -body {
+    set preload [dict create 0 0 5 0]
+    set accesses [list [dict create op write word 5 data 15 edge 5] [dict create op read word 5 data 15 edge 10]]
+    set reads [list [dict create op read word 5 data 0 edge 5]]
+    set waves [cell_waves {xm.xarr.xc_0_8.q xm.xarr.xc_1_1.q xm.xarr.xc_1_13.q}]
+    list [measure::cells_changed $waves $preload $accesses 1.8] [measure::cells_changed $waves $preload $reads 1.8]
+} -result {1 3}
+
+test cells-changed-missing {a cell missing from the waveform fails} -body {
+    set waves [cell_waves {}]
+    dict unset waves xm.xarr.xc_0_12.q
+    measure::cells_changed $waves [dict create 0 0 5 0] [list [dict create op write word 5 data 15 edge 5]] 1.8
+} -returnCodes error -match glob -result {*no vector v(xm.xarr.xc_0_12.q)}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -41,6 +41,31 @@ proc measure::unselected_peak {waves accesses} {
     return $peak
 }
 
+# Highest level of any wordline between t0 and t1, leaving out each row only
+# while an access to it runs. Between accesses every row counts.
+proc measure::wordline_peak {waves accesses t0 t1} {
+    set peak 0.0
+    for {set row 0} {$row < 16} {incr row} {
+        set name "v(xm.xarr.wl$row)"
+        set from $t0
+        foreach access $accesses {
+            if {([dict get $access word] >> 2) != $row} continue
+            set start [pattern::edge_time [dict get $access edge]]
+            set steps [dict get $pattern::steps [dict get $access op]]
+            set stop [pattern::edge_time [expr {[dict get $access edge] + $steps}]]
+            set until [expr {min($start, $t1)}]
+            if {$until > $from} {
+                set peak [expr {max($peak, [waves::maximum $waves $name $from $until])}]
+            }
+            set from [expr {max($from, $stop)}]
+        }
+        if {$t1 > $from} {
+            set peak [expr {max($peak, [waves::maximum $waves $name $from $t1])}]
+        }
+    }
+    return $peak
+}
+
 # Changes of Q while LAT is low. A crossing within settle after LAT's fall
 # still belongs to the latch's output inverter and is not counted.
 proc measure::changes_outside_lat {waves vdd {settle 300e-12}} {
@@ -129,6 +154,17 @@ proc measure::cells_lost {waves preload vdd} {
         }
     }
     return $lost
+}
+
+# Cells that differ from the preload at the end, other than those of the
+# written words, which the reads check
+proc measure::cells_changed {waves preload accesses vdd} {
+    foreach access $accesses {
+        if {[dict get $access op] eq "write"} {
+            set preload [dict remove $preload [dict get $access word]]
+        }
+    }
+    return [cells_lost $waves $preload $vdd]
 }
 
 # wrong bits of Q at the end of a run

@@ -54,6 +54,20 @@ proc pattern::passes {words} {
     return $result
 }
 
+# Accesses from a list of op word data, each starting at the edge where
+# the one before has finished. A read's data is what it must return.
+proc pattern::back_to_back {operations} {
+    variable steps
+    variable start_edge
+    set edge $start_edge
+    set result {}
+    foreach {op word data} $operations {
+        lappend result [dict create op $op word $word data $data edge $edge]
+        incr edge [dict get $steps $op]
+    }
+    return $result
+}
+
 # reads that alternate between two words of opposite data, preloaded
 proc pattern::alternate {first second count gap} {
     variable start_edge
@@ -94,6 +108,11 @@ proc pattern::accesses {bench} {
             # a read of word 37 (row 9, column 1) that a reset cuts at its edge 3
             return [list [dict create op read word 37 data {} edge 5]]
         }
+        writes {
+            # Word 22 (row 5, column 2), then word 41 (row 10, column 1). Rows 5 and 10
+            # differ in every address bit, so both predecodes move at each change of row.
+            return [back_to_back {write 22 9 write 41 5 read 22 9 read 41 5}]
+        }
         sleep {
             return {}
         }
@@ -113,6 +132,15 @@ proc pattern::preload {bench} {
     if {$bench in {access read50}} {
         dict set result 0 0
         dict set result 63 15
+    }
+    if {$bench eq "writes"} {
+        # Each write flips every bit of its word. Row 0, which RA holds before the first
+        # write, and row 5 before the second, hold in the new column the data that the
+        # driven bitlines would write over them.
+        dict set result 22 6
+        dict set result 2 6
+        dict set result 41 10
+        dict set result 21 10
     }
     return $result
 }
@@ -153,5 +181,5 @@ proc pattern::long_sleep {bench} {
 
 # benches that compare every cell before and after
 proc pattern::keeps_cells {bench} {
-    return [expr {$bench in {wakeup resetread}}]
+    return [expr {$bench in {wakeup resetread writes}}]
 }

@@ -131,6 +131,7 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 | sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 40 s at ff |
 | read50 | reads of opposite words every 20 ns, VDD current | tt | 3.8 min at tt |
 | resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 5 min at ff, in the whole run |
+| writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 2.4 min at sf, two runs at once |
 
 The whole-macro benches are long because every simulated nanosecond of the macro costs about
 0.9 s of CPU at tt, and more at 1.62 V, -40 C. array64 simulates 2.8 us and rows16 0.7 us, and
