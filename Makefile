@@ -5,8 +5,12 @@ export TMPDIR := /tmp
 
 BENCHES := array64 rows16 access sense wakeup sleep read50 resetread
 
-# each whole-macro run holds about 3 GB, so seven at once fit in 24 GB
-JOBS ?= 7
+# Sign-off runs at once: one a core, and no more than the free memory holds at about 3 GB a
+# whole-macro run. MemAvailable is read once, before any run starts.
+ifndef JOBS
+JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { runs = int($$2 / (3 * 1024 * 1024)); \
+	if (runs > cores) runs = cores; if (runs < 1) runs = 1; print runs }' /proc/meminfo)
+endif
 STIMULI := $(addprefix build/stim/,$(addsuffix .inc,array64 rows16 access read50 wakeup sleep resetread))
 
 .PHONY: all array stim test signoff check array64 clean
