@@ -11,7 +11,7 @@ ifndef JOBS
 JOBS := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { runs = int($$2 / (3 * 1024 * 1024)); \
 	if (runs > cores) runs = cores; if (runs < 1) runs = 1; print runs }' /proc/meminfo)
 endif
-STIMULI := $(addprefix build/stim/,$(addsuffix .inc,array64 rows16 access read50 wakeup sleep resetread))
+STIMULI := $(addprefix build/stim/,$(addsuffix .inc,rows16 access read50 wakeup sleep resetread))
 
 .PHONY: all array stim test signoff check array64 clean
 

@@ -15,11 +15,10 @@ proc main {bench path} {
     set vdd $::env(SIGNOFF_VDD)
     set waves [waves::read $path]
     switch -- $bench {
-        array64 - rows16 {
-            set accesses [pattern::accesses $bench]
-            figure errors [measure::errors $waves $accesses $vdd]
-            figure wl_peak_mv [expr {1e3 * [measure::unselected_peak $waves $accesses]}]
-            figure q_changes_outside_lat [measure::changes_outside_lat $waves $vdd]
+        rows16 {
+            dict for {name value} [measure::data_figures $waves [pattern::accesses $bench] $vdd] {
+                figure $name $value
+            }
         }
         access {
             set accesses [pattern::accesses $bench]

@@ -61,6 +61,44 @@ proc measure::changes_outside_lat {waves vdd {settle 300e-12}} {
     return $count
 }
 
+# Figures of a data bench (rows16, each half of array64) as a dict
+proc measure::data_figures {waves accesses vdd} {
+    return [dict create \
+        errors [errors $waves $accesses $vdd] \
+        wl_peak_mv [expr {1e3 * [unselected_peak $waves $accesses]}] \
+        q_changes_outside_lat [changes_outside_lat $waves $vdd]]
+}
+
+# The halves of array64, as a dict of name and figures. Wrong bits add up,
+# and the wordline peak and the changes of Q take the worse half. Every
+# name must be there with every figure, so a lost half never reads as 0.
+proc measure::combine_halves {halves names} {
+    if {[llength $names] == 0} {
+        error "no halves to combine"
+    }
+    set result [dict create errors 0 wl_peak_mv {} q_changes_outside_lat {}]
+    foreach name $names {
+        if {![dict exists $halves $name]} {
+            error "half $name has no figures"
+        }
+        set figures [dict get $halves $name]
+        foreach key {errors wl_peak_mv q_changes_outside_lat} {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+                error "half $name has no number for $key"
+            }
+        }
+        dict incr result errors [dict get $figures errors]
+        foreach key {wl_peak_mv q_changes_outside_lat} {
+            set value [dict get $figures $key]
+            set worst [dict get $result $key]
+            if {$worst eq "" || $value > $worst} {
+                dict set result $key $value
+            }
+        }
+    }
+    return $result
+}
+
 # Read access: from the CLK edge that takes the read to Q at 50%, worst bit.
 # Only reads whose data differ from the previous read count, so every bit moves.
 proc measure::access_time {waves accesses vdd} {

@@ -37,12 +37,12 @@ proc pattern::row_words {} {
 
 # Accesses as a list of dicts: op word data edge.
 # Each pass writes every word, then reads every word back.
-proc pattern::passes {words} {
+proc pattern::passes {words {inverses {0 1}}} {
     variable steps
     variable start_edge
     set edge $start_edge
     set result {}
-    foreach inverse {0 1} {
+    foreach inverse $inverses {
         foreach op {write read} {
             foreach word $words {
                 lappend result [dict create op $op word $word \
@@ -69,10 +69,10 @@ proc pattern::alternate {first second count gap} {
 
 proc pattern::accesses {bench} {
     switch -- $bench {
-        array64 {
+        array64_checker - array64_inverse {
             set words {}
             for {set word 0} {$word < 64} {incr word} { lappend words $word }
-            return [passes $words]
+            return [passes $words [expr {$bench eq "array64_inverse"}]]
         }
         rows16 {
             return [passes [row_words]]
@@ -103,12 +103,14 @@ proc pattern::accesses {bench} {
     }
 }
 
-# data preloaded into the cells at time zero: the inverse checkerboard
-# everywhere, except the words that the alternating benches read
+# Data preloaded into the cells at time zero: the inverse checkerboard
+# everywhere, except the words that the alternating benches read. The
+# inverse half of array64 starts from what the checkerboard half leaves.
 proc pattern::preload {bench} {
+    set inverse [expr {$bench ne "array64_inverse"}]
     set result {}
     for {set word 0} {$word < 64} {incr word} {
-        dict set result $word [checker $word 1]
+        dict set result $word [checker $word $inverse]
     }
     if {$bench in {access read50}} {
         dict set result 0 0
