@@ -21,8 +21,9 @@ XM clk rst_n pd ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 busy vdd vddl 0 
 
 .save v(clk) v(pd) v(rst_n) v(q0) v(q1) v(q2) v(q3)
 * uic: an operating point of the whole macro fails to converge at 1.62 V, -40 C and falls
-* back to gmin stepping for minutes, so the run starts from the preloaded cells instead
-.tran 0.05n {t_stop} uic
+* back to gmin stepping for minutes, so the run starts from the preloaded cells instead.
+* A step of 0.05 ns cost 37% more CPU than 0.1 ns and moved t_wake by 12 ps at tt.
+.tran 0.1n {t_stop} uic
 .control
 set wr_singlescale
 set wr_vecnames
