@@ -138,3 +138,31 @@ took that dip for PD's fall. The read itself ended 11.1 ns after the real fall.
 
 *Fix:* PD's fall is looked for only after reset is released at 4 ns, and a test keeps an early
 dip out of the measurement. The same waveforms then give 10.77 ns at sf.
+
+Time-outs in the clean-clone sign-off run
+-----------------------------------------
+
+*Failed:* in a clean-clone run of ``make check`` on 8 cores with seven runs at once, ``array64``
+at tt and ``rows16`` at sf passed their 60-minute limits. The whole run took 74 minutes and
+501 CPU minutes, and ``rows16`` took 39 to 45 minutes at the other corners.
+
+*Cause:* ``rows16`` ran the sequencer as its kit-cell netlist, which costs about 3.5 s of CPU
+for each simulated nanosecond under that load, against about 1 s with the RTL through d_cosim.
+``array64`` simulates 2.8 us on one thread. The 2 minutes of deck reading noted above did not
+show up again. Cut-down copies of the deck that signoff writes for ``array64`` at tt, run with
+``rusage``, read it in 7 to 10 s with or without its ``.ic`` lines, and then spent 13 s of CPU
+on the first 20 ns and 42 s on the first 60 ns, with ``t_stop`` at 20 ns or at the full
+2835 ns. So the time is the transient's own, about 0.7 s of CPU a nanosecond, 70% of it in
+loading the devices' matrix entries.
+
+*Fix:* ``rows16`` runs the RTL through d_cosim, as ``array64`` does. One run of ``signoff sim
+signoff/pecsel.toml rows16`` at a time then took 8.5 minutes at tt and 8.4 minutes at sf, against
+36 minutes at sf before. ``array64`` became a command bench that writes one deck for each half
+of the pattern and runs both at once: the checkerboard from reset, and the inverse from a
+preloaded checkerboard. Each half simulates 1.43 us, and ``signoff sim
+signoff/pecsel.toml array64 --corner tt`` took 17 minutes and 33 CPU minutes, with 0 wrong bits.
+
+In ``wakeup``, the ``linearize`` and ``wrdata`` of the 256 cells take 40 ms a case. Its cost is
+the three transients of the kit-cell sequencer, at about 60 s each at tt. A step of 0.1 ns, as in
+the other whole-macro benches, took 46 s of analysis for the edge case against 63 s at 0.05 ns,
+and moved its wake-up time from 10.485 to 10.498 ns. At ss it gave 10.917 ns.
