@@ -1,4 +1,4 @@
-* Pecsel sense amplifier: one column slice with its 64 cells, +-40 and +-20 mV
+* Pecsel sense amplifier: one column slice with its 64 cells, writes, full-swing reads, +-40 and +-20 mV
 
 .include cells/colslice.sp
 
@@ -6,12 +6,16 @@
 VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 
-* access timing at 500 MHz, outputs one flop delay after each edge
-.param t0=4n step=2n access=12n flop=0.3n edge=0.1n
+* Four blocks of three back-to-back accesses, one block a column: a write of row 15 (five steps),
+* a full-swing read of it (six steps), then a small-signal read (six steps) with the wordlines off
+* and a step injected on one line. Every measured read thus starts from the line levels that the
+* access before it left. Block c starts at t0 + c*block, and the controls leave one flop delay after
+* each edge.
+.param t0=4n step=2n block=34n flop=0.3n edge=0.1n
 
-* injection 2.0 ns after edge 0, about when a wordline rises at ss;
-* the steps are set again in the control section after the calibration pass
-.param tinj=2.0n a40p=0.47 a40m=0.56 a20p=0.24 a20m=0.28
+* injection 2.0 ns after edge 0 of the small-signal read, about when a wordline rises at ss; the
+* steps are scaled in the control section from a calibration pass
+.param tinj=2.0n
 
 * slice
 XS BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE PREB PHI1 PHI2 SAEN WE WEB SEL0 SEL1 SEL2 SEL3
@@ -126,20 +130,26 @@ CWL12 WL12 0 7.7f
 CWL13 WL13 0 7.7f
 CWL14 WL14 0 7.7f
 CWL15 WL15 0 7.7f
-VWL WLIN 0 PULSE(0 {vdd} {t0+1.6n} {edge} {edge} {5.7n-edge} {2*access})
+* row 15 is written and read in every block; the wordline rises 1.6 ns after edge 0 and falls
+* after edge 3, as in the macro at ss
+VWL WLIN 0 PWL(0 0 4n 0 5.6n 0 {5.6n+edge} {vdd} 11.3n {vdd} {11.3n+edge} 0 15.6n 0 {15.6n+edge} {vdd}
++ 21.3n {vdd} {21.3n+edge} 0 38n 0) r=4n
 
-* slice controls through kit buffers, 70 um of wire each at 0.12 fF/um
-VPRE PRE_I 0 PULSE({vdd} 0 {t0+flop} {edge} {edge} {5*step-edge} {access})
+* slice controls through kit buffers, 70 um of wire each at 0.12 fF/um; one block is repeated
+VPRE PRE_I 0 PWL(0 {vdd} 4n {vdd} 4.3n {vdd} 4.4n 0 12.3n 0 12.4n {vdd} 14.3n {vdd} 14.4n 0 24.3n 0 24.4n {vdd}
++ 26.3n {vdd} 26.4n 0 36.3n 0 36.4n {vdd} 38n {vdd}) r=4n
 XBPRE PRE_I 0 0 VDDP VDDP PRE sky130_fd_sc_hd__buf_2
 CWPRE PRE 0 8.4f
 XBPREB PRE_I 0 0 VDDP VDDP PREB sky130_fd_sc_hd__inv_2
 CWPREB PREB 0 8.4f
 
-VPHI1 PHI1_I 0 PULSE({vdd} 0 {t0+2*step+flop} {edge} {edge} {3*step-edge} {access})
+VPHI1 PHI1_I 0 PWL(0 {vdd} 4n {vdd} 18.3n {vdd} 18.4n 0 24.3n 0 24.4n {vdd} 30.3n {vdd} 30.4n 0 36.3n 0 36.4n {vdd}
++ 38n {vdd}) r=4n
 XBPHI1 PHI1_I 0 0 VDDP VDDP PHI1 sky130_fd_sc_hd__buf_2
 CWPHI1 PHI1 0 8.4f
 
-VPHI2 PHI2_I 0 PULSE(0 {vdd} {t0+2*step+flop} {edge} {edge} {3*step-edge} {access})
+VPHI2 PHI2_I 0 PWL(0 0 4n 0 18.3n 0 18.4n {vdd} 24.3n {vdd} 24.4n 0 30.3n 0 30.4n {vdd} 36.3n {vdd} 36.4n 0
++ 38n 0) r=4n
 XBPHI2 PHI2_I 0 0 VDDP VDDP PHI2 sky130_fd_sc_hd__buf_2
 CWPHI2 PHI2 0 8.4f
 
@@ -148,65 +158,80 @@ VSAEN SAEN_I 0 PWL(0 0 1n 0 {1n+edge} {vdd})
 XBSAEN SAEN_I 0 0 VDDP VDDP SAEN sky130_fd_sc_hd__buf_2
 CWSAEN SAEN 0 8.4f
 
-VWE WE_I 0 DC 0
+VWE WE_I 0 PWL(0 0 4n 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 38n 0) r=4n
 XBWE WE_I 0 0 VDDP VDDP WE sky130_fd_sc_hd__buf_2
 CWWE WE 0 8.4f
 XBWEB WE_I 0 0 VDDP VDDP WEB sky130_fd_sc_hd__inv_2
 CWWEB WEB 0 8.4f
 
-VDIN DIN_I 0 DC 0
+* D is taken at every edge 0. It is 1 for the writes of blocks 1 and 3 and 0 otherwise, so every read
+* sees the same write-driver loading on its lines.
+VDIN DIN_I 0 PULSE(0 {vdd} {t0+block+flop} {edge} {edge} {5*step-edge} {2*block})
 XBDIN DIN_I 0 0 VDDP VDDP DIN sky130_fd_sc_hd__buf_2
 CWDIN DIN 0 8.4f
 
-VSEL0 SEL0_I 0 PULSE(0 {vdd} {t0+0*access+flop} {edge} {edge} {access+5*step-edge} 1u)
+* column c is selected for the three accesses of block c, and released for each restore step
+VSEL0 SEL0_I 0 PWL(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 14.3n 0 14.4n {vdd} 24.3n {vdd} 24.4n 0
++ 26.3n 0 26.4n {vdd} 36.3n {vdd} 36.4n 0)
 XBSEL0 SEL0_I 0 0 VDDP VDDP SEL0 sky130_fd_sc_hd__buf_2
 CWSEL0 SEL0 0 8.4f
 XBSELB0 SEL0_I 0 0 VDDP VDDP SELB0 sky130_fd_sc_hd__inv_2
 CWSELB0 SELB0 0 8.4f
 
-VSEL1 SEL1_I 0 PULSE(0 {vdd} {t0+2*access+flop} {edge} {edge} {access+5*step-edge} 1u)
+VSEL1 SEL1_I 0 PWL(0 0 38.3n 0 38.4n {vdd} 46.3n {vdd} 46.4n 0 48.3n 0 48.4n {vdd} 58.3n {vdd} 58.4n 0
++ 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0)
 XBSEL1 SEL1_I 0 0 VDDP VDDP SEL1 sky130_fd_sc_hd__buf_2
 CWSEL1 SEL1 0 8.4f
 XBSELB1 SEL1_I 0 0 VDDP VDDP SELB1 sky130_fd_sc_hd__inv_2
 CWSELB1 SELB1 0 8.4f
 
-VSEL2 SEL2_I 0 PULSE(0 {vdd} {t0+4*access+flop} {edge} {edge} {access+5*step-edge} 1u)
+VSEL2 SEL2_I 0 PWL(0 0 72.3n 0 72.4n {vdd} 80.3n {vdd} 80.4n 0 82.3n 0 82.4n {vdd} 92.3n {vdd} 92.4n 0
++ 94.3n 0 94.4n {vdd} 104.3n {vdd} 104.4n 0)
 XBSEL2 SEL2_I 0 0 VDDP VDDP SEL2 sky130_fd_sc_hd__buf_2
 CWSEL2 SEL2 0 8.4f
 XBSELB2 SEL2_I 0 0 VDDP VDDP SELB2 sky130_fd_sc_hd__inv_2
 CWSELB2 SELB2 0 8.4f
 
-VSEL3 SEL3_I 0 PULSE(0 {vdd} {t0+6*access+flop} {edge} {edge} {access+5*step-edge} 1u)
+VSEL3 SEL3_I 0 PWL(0 0 106.3n 0 106.4n {vdd} 114.3n {vdd} 114.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd}
++ 126.4n 0 128.3n 0 128.4n {vdd} 138.3n {vdd} 138.4n 0)
 XBSEL3 SEL3_I 0 0 VDDP VDDP SEL3 sky130_fd_sc_hd__buf_2
 CWSEL3 SEL3 0 8.4f
 XBSELB3 SEL3_I 0 0 VDDP VDDP SELB3 sky130_fd_sc_hd__inv_2
 CWSELB3 SELB3 0 8.4f
 
 * the latch is on the always-on supply
-VLAT LAT_I 0 PULSE(0 {vdd} {t0+3*step+flop} {edge} {edge} {step-edge} {access})
+VLAT LAT_I 0 PWL(0 0 4n 0 20.3n 0 20.4n {vdd} 22.3n {vdd} 22.4n 0 32.3n 0 32.4n {vdd} 34.3n {vdd} 34.4n 0
++ 38n 0) r=4n
 XBLAT LAT_I 0 0 VDD VDD LAT sky130_fd_sc_hd__buf_2
 CWLAT LAT 0 8.4f
 
 * output load
 XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_2
 
-* differential injection: one line of each column steps down, the other
-* line carries the same capacitor to ground so both lines are loaded alike
-VINJ0 INJ0 0 PWL(0 0 {t0+1*access+tinj} 0 {t0+1*access+tinj+edge} {-a40p})
-XCI0 BLB0 INJ0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCO0 BL0 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VINJ1 INJ1 0 PWL(0 0 {t0+3*access+tinj} 0 {t0+3*access+tinj+edge} {-a40m})
-XCI1 BL1 INJ1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCO1 BLB1 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VINJ2 INJ2 0 PWL(0 0 {t0+5*access+tinj} 0 {t0+5*access+tinj+edge} {-a20p})
-XCI2 BLB2 INJ2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCO2 BL2 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VINJ3 INJ3 0 PWL(0 0 {t0+7*access+tinj} 0 {t0+7*access+tinj+edge} {-a20m})
-XCI3 BL3 INJ3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCO3 BLB3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* Injection: each line has a 1 um MIM capacitor driven from its own source, so both lines of a pair
+* are loaded alike. In the measured pass one line of column c steps down in the small-signal read of
+* block c: BLB0 (+40 mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV). The calibration pass steps
+* BLB0 alone, to find how far a line moves per volt of its step.
+VIBL0 IBL0 0 PWL(0 0 28n 0 28.1n 0)
+XCIBL0 BL0 IBL0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBLB0 IBLB0 0 PWL(0 0 28n 0 28.1n 0)
+XCIBLB0 BLB0 IBLB0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBL1 IBL1 0 PWL(0 0 62n 0 62.1n 0)
+XCIBL1 BL1 IBL1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBLB1 IBLB1 0 PWL(0 0 62n 0 62.1n 0)
+XCIBLB1 BLB1 IBLB1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBL2 IBL2 0 PWL(0 0 96n 0 96.1n 0)
+XCIBL2 BL2 IBL2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBLB2 IBLB2 0 PWL(0 0 96n 0 96.1n 0)
+XCIBLB2 BLB2 IBLB2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBL3 IBL3 0 PWL(0 0 130n 0 130.1n 0)
+XCIBL3 BL3 IBL3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+VIBLB3 IBLB3 0 PWL(0 0 130n 0 130.1n 0)
+XCIBLB3 BLB3 IBLB3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* stored data: columns 0 and 2 hold 0, columns 1 and 3 hold 1, so the leakage
-* of every cell opposes the small signal later read from its column
+* Stored data. Rows 0 to 14: columns 0 and 2 hold 0, columns 1 and 3 hold 1, so the leakage of
+* every cell opposes the small signal later read from its column. Row 15 holds the inverse of what
+* its block writes, so every write flips its cell.
 .ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd} v(xc0_1.q)={vdd} v(xc0_1.qb)=0 v(xc0_2.q)=0 v(xc0_2.qb)={vdd} v(xc0_3.q)={vdd} v(xc0_3.qb)=0
 .ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd} v(xc1_1.q)={vdd} v(xc1_1.qb)=0 v(xc1_2.q)=0 v(xc1_2.qb)={vdd} v(xc1_3.q)={vdd} v(xc1_3.qb)=0
 .ic v(xc2_0.q)=0 v(xc2_0.qb)={vdd} v(xc2_1.q)={vdd} v(xc2_1.qb)=0 v(xc2_2.q)=0 v(xc2_2.qb)={vdd} v(xc2_3.q)={vdd} v(xc2_3.qb)=0
@@ -222,218 +247,132 @@ XCO3 BLB3 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ic v(xc12_0.q)=0 v(xc12_0.qb)={vdd} v(xc12_1.q)={vdd} v(xc12_1.qb)=0 v(xc12_2.q)=0 v(xc12_2.qb)={vdd} v(xc12_3.q)={vdd} v(xc12_3.qb)=0
 .ic v(xc13_0.q)=0 v(xc13_0.qb)={vdd} v(xc13_1.q)={vdd} v(xc13_1.qb)=0 v(xc13_2.q)=0 v(xc13_2.qb)={vdd} v(xc13_3.q)={vdd} v(xc13_3.qb)=0
 .ic v(xc14_0.q)=0 v(xc14_0.qb)={vdd} v(xc14_1.q)={vdd} v(xc14_1.qb)=0 v(xc14_2.q)=0 v(xc14_2.qb)={vdd} v(xc14_3.q)={vdd} v(xc14_3.qb)=0
-.ic v(xc15_0.q)=0 v(xc15_0.qb)={vdd} v(xc15_1.q)={vdd} v(xc15_1.qb)=0 v(xc15_2.q)=0 v(xc15_2.qb)={vdd} v(xc15_3.q)={vdd} v(xc15_3.qb)=0
-
+.ic v(xc15_0.q)={vdd} v(xc15_0.qb)=0 v(xc15_1.q)=0 v(xc15_1.qb)={vdd} v(xc15_2.q)={vdd} v(xc15_2.qb)=0 v(xc15_3.q)=0 v(xc15_3.qb)={vdd}
 .control
 set num_threads=1
-save v(vdd) v(q) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3)
-save v(xs.sao) v(xs.xsa.drain) v(xs.xsa.gate) v(xs.xsa.in2)
+save v(vdd) v(q) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(xs.xsa.in2) v(xs.xsa.drain) v(xs.xsa.gate)
+save v(xc15_0.q) v(xc15_1.q) v(xc15_2.q) v(xc15_3.q)
 save @m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xm2.msky130_fd_pr__pfet_01v8[gm]
 
-* calibration pass at the nominal steps of the .param line, up to the last injection
-let step_p40 = 0.47
-let step_m40 = 0.56
-let step_p20 = 0.24
-let step_m20 = 0.28
-tran 500p 91n 0 1n
-let k = length(time) - mean(time ge 20.25e-9)*length(time)
-let gm1 = @m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm][k]
-let gm2 = @m.xs.xsa.xm2.msky130_fd_pr__pfet_01v8[gm][k]
-let gm1_us = 1e6*gm1
-let gm2_us = 1e6*gm2
-echo gm1_us = $&gm1_us
-echo gm2_us = $&gm2_us
-let k = length(time) - mean(time ge 17.95e-9)*length(time)
-let bl_a_p40 = v(bl0)[k]
-let blb_a_p40 = v(blb0)[k]
-let k = length(time) - mean(time ge 19.00e-9)*length(time)
-let bl_b_p40 = v(bl0)[k]
-let blb_b_p40 = v(blb0)[k]
-let dv_p40 = abs((bl_b_p40 - blb_b_p40) - (bl_a_p40 - blb_a_p40))
-let k = length(time) - mean(time ge 41.95e-9)*length(time)
-let bl_a_m40 = v(bl1)[k]
-let blb_a_m40 = v(blb1)[k]
-let k = length(time) - mean(time ge 43.00e-9)*length(time)
-let bl_b_m40 = v(bl1)[k]
-let blb_b_m40 = v(blb1)[k]
-let dv_m40 = abs((bl_b_m40 - blb_b_m40) - (bl_a_m40 - blb_a_m40))
-let k = length(time) - mean(time ge 65.95e-9)*length(time)
-let bl_a_p20 = v(bl2)[k]
-let blb_a_p20 = v(blb2)[k]
-let k = length(time) - mean(time ge 67.00e-9)*length(time)
-let bl_b_p20 = v(bl2)[k]
-let blb_b_p20 = v(blb2)[k]
-let dv_p20 = abs((bl_b_p20 - blb_b_p20) - (bl_a_p20 - blb_a_p20))
-let k = length(time) - mean(time ge 89.95e-9)*length(time)
-let bl_a_m20 = v(bl3)[k]
-let blb_a_m20 = v(blb3)[k]
-let k = length(time) - mean(time ge 91.00e-9)*length(time)
-let bl_b_m20 = v(bl3)[k]
-let blb_b_m20 = v(blb3)[k]
-let dv_m20 = abs((bl_b_m20 - blb_b_m20) - (bl_a_m20 - blb_a_m20))
-
-* rescale each step so that its line pair moves by 42 or 21 mV;
-* the times repeat those of the PWL sources above
-let step_p40 = -step_p40*0.042/dv_p40
-alter @vinj0[pwl] = [ 0 0 18.0e-9 0 18.1e-9 $&step_p40 ]
-let step_m40 = -step_m40*0.042/dv_m40
-alter @vinj1[pwl] = [ 0 0 42.0e-9 0 42.1e-9 $&step_m40 ]
-let step_p20 = -step_p20*0.021/dv_p20
-alter @vinj2[pwl] = [ 0 0 66.0e-9 0 66.1e-9 $&step_p20 ]
-let step_m20 = -step_m20*0.021/dv_m20
-alter @vinj3[pwl] = [ 0 0 90.0e-9 0 90.1e-9 $&step_m20 ]
+* calibration pass: BLB0 steps by 0.4 V in the first small-signal read
+let cal = 0.4
+alter @viblb0[pwl] = [ 0 0 28.0e-9 0 28.1e-9 -0.4 ]
+tran 50p 29.2n 0 1n
+linearize v(bl0) v(blb0)
+let dt = 50e-12
+let k = floor((27.95e-9)/dt + 0.5)
+let diff_a = v(bl0)[k] - v(blb0)[k]
+let k = floor((29.00e-9)/dt + 0.5)
+let diff_b = v(bl0)[k] - v(blb0)[k]
+let per_volt_blb = abs(diff_b - diff_a)/cal
+* DL carries M1's gate through S2 in phase one, so a BL line moves less: 0.761 to 0.790 times as
+* far as a BLB line over the five corners and two samples of each
+let per_volt_bl = 0.775*per_volt_blb
 
 * measured pass
-tran 500p 98n 0 1n
-let k = length(time) - mean(time ge 1.00e-9)*length(time)
-let vdd_level = v(vdd)[k]
-let half = 0.5*vdd_level
+let step_blb0 = -0.042/per_volt_blb
+let step_bl1 = -0.042/per_volt_bl
+let step_blb2 = -0.021/per_volt_blb
+let step_bl3 = -0.021/per_volt_bl
+alter @viblb0[pwl] = [ 0 0 28.0e-9 0 28.1e-9 $&step_blb0 ]
+alter @vibl1[pwl] = [ 0 0 62.0e-9 0 62.1e-9 $&step_bl1 ]
+alter @viblb2[pwl] = [ 0 0 96.0e-9 0 96.1e-9 $&step_blb2 ]
+alter @vibl3[pwl] = [ 0 0 130.0e-9 0 130.1e-9 $&step_bl3 ]
+tran 50p 138n 0 1n
+* one sample every 50 ps, so a time maps to an index
+linearize
+let dt = 50e-12
 
-* full-swing reads of the inverse data
+let k = floor((1.00e-9)/dt + 0.5)
+let half = 0.5*v(vdd)[k]
+let wrong_write = 0
 let wrong_full = 0
-let k = length(time) - mean(time ge 13.50e-9)*length(time)
-let q_full0 = v(q)[k]
-if q_full0 gt half
-  let wrong_full = wrong_full + 1
-end
-let k = length(time) - mean(time ge 37.50e-9)*length(time)
-let q_full2 = v(q)[k]
-if q_full2 lt half
-  let wrong_full = wrong_full + 1
-end
-let k = length(time) - mean(time ge 61.50e-9)*length(time)
-let q_full4 = v(q)[k]
-if q_full4 gt half
-  let wrong_full = wrong_full + 1
-end
-let k = length(time) - mean(time ge 85.50e-9)*length(time)
-let q_full6 = v(q)[k]
-if q_full6 lt half
-  let wrong_full = wrong_full + 1
-end
-
-* small-signal reads
 let wrong40 = 0
 let wrong20 = 0
-* p40, column 0
-let k = length(time) - mean(time ge 17.95e-9)*length(time)
-let bl_a_p40 = v(bl0)[k]
-let blb_a_p40 = v(blb0)[k]
-let k = length(time) - mean(time ge 19.00e-9)*length(time)
-let bl_b_p40 = v(bl0)[k]
-let blb_b_p40 = v(blb0)[k]
-let dv_p40 = abs((bl_b_p40 - blb_b_p40) - (bl_a_p40 - blb_a_p40))
-let k = length(time) - mean(time ge 20.25e-9)*length(time)
-let drain_a_p40 = v(xs.xsa.drain)[k]
-let in2_a_p40 = v(xs.xsa.in2)[k]
-let gate_a_p40 = v(xs.xsa.gate)[k]
-let k = length(time) - mean(time ge 22.40e-9)*length(time)
-let drain_b_p40 = v(xs.xsa.drain)[k]
-let in2_b_p40 = v(xs.xsa.in2)[k]
-let gate_b_p40 = v(xs.xsa.gate)[k]
-let sao_p40 = v(xs.sao)[k]
-let k = length(time) - mean(time ge 25.50e-9)*length(time)
-let q_p40 = v(q)[k]
-if q_p40 lt half
-  let wrong40 = wrong40 + 1
-end
-* m40, column 1
-let k = length(time) - mean(time ge 41.95e-9)*length(time)
-let bl_a_m40 = v(bl1)[k]
-let blb_a_m40 = v(blb1)[k]
-let k = length(time) - mean(time ge 43.00e-9)*length(time)
-let bl_b_m40 = v(bl1)[k]
-let blb_b_m40 = v(blb1)[k]
-let dv_m40 = abs((bl_b_m40 - blb_b_m40) - (bl_a_m40 - blb_a_m40))
-let k = length(time) - mean(time ge 44.25e-9)*length(time)
-let drain_a_m40 = v(xs.xsa.drain)[k]
-let in2_a_m40 = v(xs.xsa.in2)[k]
-let gate_a_m40 = v(xs.xsa.gate)[k]
-let k = length(time) - mean(time ge 46.40e-9)*length(time)
-let drain_b_m40 = v(xs.xsa.drain)[k]
-let in2_b_m40 = v(xs.xsa.in2)[k]
-let gate_b_m40 = v(xs.xsa.gate)[k]
-let sao_m40 = v(xs.sao)[k]
-let k = length(time) - mean(time ge 49.50e-9)*length(time)
-let q_m40 = v(q)[k]
-if q_m40 gt half
-  let wrong40 = wrong40 + 1
-end
-* p20, column 2
-let k = length(time) - mean(time ge 65.95e-9)*length(time)
-let bl_a_p20 = v(bl2)[k]
-let blb_a_p20 = v(blb2)[k]
-let k = length(time) - mean(time ge 67.00e-9)*length(time)
-let bl_b_p20 = v(bl2)[k]
-let blb_b_p20 = v(blb2)[k]
-let dv_p20 = abs((bl_b_p20 - blb_b_p20) - (bl_a_p20 - blb_a_p20))
-let k = length(time) - mean(time ge 68.25e-9)*length(time)
-let drain_a_p20 = v(xs.xsa.drain)[k]
-let in2_a_p20 = v(xs.xsa.in2)[k]
-let gate_a_p20 = v(xs.xsa.gate)[k]
-let k = length(time) - mean(time ge 70.40e-9)*length(time)
-let drain_b_p20 = v(xs.xsa.drain)[k]
-let in2_b_p20 = v(xs.xsa.in2)[k]
-let gate_b_p20 = v(xs.xsa.gate)[k]
-let sao_p20 = v(xs.sao)[k]
-let k = length(time) - mean(time ge 73.50e-9)*length(time)
-let q_p20 = v(q)[k]
-if q_p20 lt half
-  let wrong20 = wrong20 + 1
-end
-* m20, column 3
-let k = length(time) - mean(time ge 89.95e-9)*length(time)
-let bl_a_m20 = v(bl3)[k]
-let blb_a_m20 = v(blb3)[k]
-let k = length(time) - mean(time ge 91.00e-9)*length(time)
-let bl_b_m20 = v(bl3)[k]
-let blb_b_m20 = v(blb3)[k]
-let dv_m20 = abs((bl_b_m20 - blb_b_m20) - (bl_a_m20 - blb_a_m20))
-let k = length(time) - mean(time ge 92.25e-9)*length(time)
-let drain_a_m20 = v(xs.xsa.drain)[k]
-let in2_a_m20 = v(xs.xsa.in2)[k]
-let gate_a_m20 = v(xs.xsa.gate)[k]
-let k = length(time) - mean(time ge 94.40e-9)*length(time)
-let drain_b_m20 = v(xs.xsa.drain)[k]
-let in2_b_m20 = v(xs.xsa.in2)[k]
-let gate_b_m20 = v(xs.xsa.gate)[k]
-let sao_m20 = v(xs.sao)[k]
-let k = length(time) - mean(time ge 97.50e-9)*length(time)
-let q_m20 = v(q)[k]
-if q_m20 gt half
-  let wrong20 = wrong20 + 1
+let margin_full_mv = 1e3
+let margin40_mv = 1e3
+let margin20_mv = 1e3
+
+* block c: write at t0 + c*block, full-swing read 10 ns later, small-signal read 22 ns later;
+* data written and read in full is c mod 2, the small signal reads its inverse
+foreach c 0 1 2 3
+  let start = 4e-9 + $c*34e-9
+  let bit = $c - 2*floor($c/2)
+  let sense_sign = 2*bit - 1
+
+  * the written cell, just before the full-swing read
+  let k = floor((start + 9.9e-9)/dt + 0.5)
+  let cell = v(xc15_{$c}.q)[k]
+  if (cell gt half) ne (bit gt 0.5)
+    let wrong_write = wrong_write + 1
+  end
+
+  * full-swing read: I1's input from the end of phase one to LAT opening, towards the right side
+  let k = floor((start + 14.25e-9)/dt + 0.5)
+  let in2_a = v(xs.xsa.in2)[k]
+  let k = floor((start + 16.4e-9)/dt + 0.5)
+  let in2_b = v(xs.xsa.in2)[k]
+  let margin = 1e3*sense_sign*(in2_b - in2_a)
+  echo margin_full_read_mv = $&margin
+  if margin lt margin_full_mv
+    let margin_full_mv = margin
+  end
+  let k = floor((start + 19.5e-9)/dt + 0.5)
+  if (v(q)[k] gt half) ne (bit gt 0.5)
+    let wrong_full = wrong_full + 1
+  end
+
+  * small-signal read: the differential applied, and I1's move
+  let k = floor((start + 23.95e-9)/dt + 0.5)
+  let diff_a = v(bl{$c})[k] - v(blb{$c})[k]
+  let k = floor((start + 25.0e-9)/dt + 0.5)
+  let diff_b = v(bl{$c})[k] - v(blb{$c})[k]
+  let dv_mv = 1e3*abs(diff_b - diff_a)
+  let k = floor((start + 26.25e-9)/dt + 0.5)
+  let in2_a = v(xs.xsa.in2)[k]
+  let drain_a = v(xs.xsa.drain)[k]
+  let gate_a = v(xs.xsa.gate)[k]
+  if $c eq 0
+    let gm1_us = 1e6*@m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm][k]
+    let gm2_us = 1e6*@m.xs.xsa.xm2.msky130_fd_pr__pfet_01v8[gm][k]
+    echo gm1_us = $&gm1_us
+    echo gm2_us = $&gm2_us
+    echo drain_ph1_v = $&drain_a
+    echo trip_ph1_v = $&in2_a
+  end
+  let k = floor((start + 28.4e-9)/dt + 0.5)
+  let in2_b = v(xs.xsa.in2)[k]
+  let drain_b = v(xs.xsa.drain)[k]
+  let gate_b = v(xs.xsa.gate)[k]
+  let margin = -1e3*sense_sign*(in2_b - in2_a)
+  let stage_gain = (drain_b - drain_a)/(gate_a - gate_b)
+  let k = floor((start + 31.5e-9)/dt + 0.5)
+  let wrong = (v(q)[k] gt half) eq (bit gt 0.5)
+  if $c lt 2
+    echo dv40_mv = $&dv_mv
+    echo margin40_read_mv = $&margin
+    echo stage_gain = $&stage_gain
+    let wrong40 = wrong40 + wrong
+    if margin lt margin40_mv
+      let margin40_mv = margin
+    end
+  else
+    echo dv20_mv = $&dv_mv
+    echo margin20_read_mv = $&margin
+    let wrong20 = wrong20 + wrong
+    if margin lt margin20_mv
+      let margin20_mv = margin
+    end
+  end
 end
 
-* figures
-echo wrong40 = $&wrong40
-let dv40_mv = 1000*dv_p40
-echo dv40_mv = $&dv40_mv
-let dv40_mv = 1000*dv_m40
-echo dv40_mv = $&dv40_mv
-echo wrong20 = $&wrong20
-let dv20_mv = 1000*dv_p20
-echo dv20_mv = $&dv20_mv
-let dv20_mv = 1000*dv_m20
-echo dv20_mv = $&dv20_mv
+echo wrong_write = $&wrong_write
 echo wrong_full = $&wrong_full
-echo drain_ph1_v = $&drain_a_p40
-echo trip_ph1_v = $&in2_a_p40
-let stage_gain = (drain_b_p40 - drain_a_p40)/(gate_a_p40 - gate_b_p40)
-echo stage_gain = $&stage_gain
-let stage_gain = (drain_b_m40 - drain_a_m40)/(gate_a_m40 - gate_b_m40)
-echo stage_gain = $&stage_gain
-let i1_move_p40_mv = 1000*(in2_b_p40 - in2_a_p40)
-echo i1_move_p40_mv = $&i1_move_p40_mv
-let i1_move_m40_mv = 1000*(in2_b_m40 - in2_a_m40)
-echo i1_move_m40_mv = $&i1_move_m40_mv
-let i1_move_p20_mv = 1000*(in2_b_p20 - in2_a_p20)
-echo i1_move_p20_mv = $&i1_move_p20_mv
-let i1_move_m20_mv = 1000*(in2_b_m20 - in2_a_m20)
-echo i1_move_m20_mv = $&i1_move_m20_mv
-echo sao_lat_p40_v = $&sao_p40
-echo sao_lat_m40_v = $&sao_m40
-echo sao_lat_p20_v = $&sao_p20
-echo sao_lat_m20_v = $&sao_m20
+echo wrong40 = $&wrong40
+echo wrong20 = $&wrong20
+echo margin_full_mv = $&margin_full_mv
+echo margin40_mv = $&margin40_mv
+echo margin20_mv = $&margin20_mv
 rusage time
 .endc
 .end

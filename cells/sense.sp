@@ -28,11 +28,26 @@ XSD1N startn saenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 XSD2P startup startn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD2N startup startn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* S3: phase two once S2 is open, or idle and start-up
+* gap between S2 and S3: four inverters, while M1's gate is lifted
+XGD1P gap1 phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGD1N gap1 phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGD2P gap2 gap1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGD2N gap2 gap1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGD3P gap3 gap2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGD3N gap3 gap2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGD4P gap gap3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGD4N gap gap3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lift: S2 open and the gap not yet over, three inverter delays
+XGPP1 liftn gap VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.25 pd=3.94 ps=1.98
+XGPP2 lift phase1 liftn VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.487 pd=1.98 ps=3.94
+XGPN1 lift gap VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGPN2 lift phase1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* S3: phase two once the gap is over, or idle and start-up
 XBP1 nanda PHI2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBP2 nanda phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBP2 nanda gap VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBN1 nanda PHI2 nandan VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.13 pd=2.26 ps=1.15
-XBN2 nandan phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
+XBN2 nandan gap VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
 XCP1 nandb PHI1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCP2 nandb startup VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCN1 nandb PHI1 nandbn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.13 pd=2.26 ps=1.15
@@ -43,6 +58,14 @@ XDN1 phase2 nanda phase2n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 XDN2 phase2n nandb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
 XDIP phase2b phase2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDIN phase2b phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate lift
+* After a full-swing read of 0, M1's gate sits at 0 V when S3 closes, and sharing its charge with DLB
+* cost 80 mV of DLB at ss, -40 C, with a 0.75 V Miller kick on the drain, so M1 could not pull the
+* drain back before LAT. This minimum follower lifts the gate during the gap, by 0.6 V or more there.
+* It is too weak to reach the line level in the gap, so a small-signal read, whose gate already sits
+* near the line level, is moved by a few mV only.
+XLF VDDP lift gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
 * the bitlines sit near 0.75 V at ss, -40 C, where M1 is in weak inversion; 2/0.2 carries
@@ -100,4 +123,9 @@ XO2P mid2 mid1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XO2N mid2 mid1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XO3P SAO mid2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XO3N SAO mid2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* estimated wires until the slice is drawn: gate net with S2 and S3 against it, drain, hold node
+CWG gate VSS 1f
+CWD drain VSS 1.5f
+CWH hold VSS 0.5f
 .ends sense
