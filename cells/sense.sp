@@ -17,8 +17,6 @@ XAP1 phase1n PHI1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XAP2 phase1b zero phase1n VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.487 pd=1.98 ps=3.94
 XAN1 phase1b PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAN2 phase1b zero VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XAIP phase1 phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAIN phase1 phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up window: SAEN delayed by two slow inverters
 XSIP saenb SAEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -28,26 +26,11 @@ XSD1N startn saenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 XSD2P startup startn VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSD2N startup startn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gap between S2 and S3: four inverters, while M1's gate is lifted
-XGD1P gap1 phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGD1N gap1 phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGD2P gap2 gap1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGD2N gap2 gap1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGD3P gap3 gap2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGD3N gap3 gap2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGD4P gap gap3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGD4N gap gap3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* lift: S2 open and the gap not yet over, three inverter delays
-XGPP1 liftn gap VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.25 pd=3.94 ps=1.98
-XGPP2 lift phase1 liftn VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.487 pd=1.98 ps=3.94
-XGPN1 lift gap VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGPN2 lift phase1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* S3: phase two once the gap is over, or idle and start-up
+* S3: phase two once S2 is open, or idle and start-up
 XBP1 nanda PHI2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBP2 nanda gap VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBP2 nanda phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBN1 nanda PHI2 nandan VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.13 pd=2.26 ps=1.15
-XBN2 nandan gap VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
+XBN2 nandan phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
 XCP1 nandb PHI1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCP2 nandb startup VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCN1 nandb PHI1 nandbn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.13 pd=2.26 ps=1.15
@@ -58,14 +41,6 @@ XDN1 phase2 nanda phase2n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 XDN2 phase2n nandb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
 XDIP phase2b phase2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDIN phase2b phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* gate lift
-* After a full-swing read of 0, M1's gate sits at 0 V when S3 closes, and sharing its charge with DLB
-* cost 80 mV of DLB at ss, -40 C, with a 0.75 V Miller kick on the drain, so M1 could not pull the
-* drain back before LAT. This minimum follower lifts the gate during the gap, by 0.6 V or more there.
-* It is too weak to reach the line level in the gap, so a small-signal read, whose gate already sits
-* near the line level, is moved by a few mV only.
-XLF VDDP lift gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
 * the bitlines sit near 0.75 V at ss, -40 C, where M1 is in weak inversion; 2/0.2 carries
@@ -94,11 +69,17 @@ XS1DP1 hold zero hold VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XS1DN2 drain zerod drain VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS1DP2 drain zero drain VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* S2 and S3, minimum lvt gates: standard devices are both off at the ss precharge level
-XS2N DL phase1 gate VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2P DL phase1b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3N DLB phase2 gate VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3P DLB phase2b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* S2 and S3
+* pMOS only, lvt because a standard device is off at the ss precharge level. A pMOS cannot pull M1's
+* gate below about 0.5 V, so after a full-swing read of 0 the gate waits there, not at 0 V, for S3.
+* From 0 V, S3's charge sharing took DLB down by 80 mV at ss, -40 C, and the gate's step kicked the
+* drain up through M1's Cgd, so the drain came back only after LAT had opened.
+XS2P DL phase1b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS3P DLB phase2b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* S3's channel is drawn from the gate and DLB, while S2's is split between DL and the floating gate.
+* This dummy turns off as S3 turns on and returns part of the difference, which left the +-40 mV reads
+* 60 mV apart at I1's input at ff without it.
+XS3D gate phase2 gate VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
 * 11 fF coupling, five times the inverter input
