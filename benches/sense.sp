@@ -211,7 +211,8 @@ XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_2
 * Injection: each line has a 1 um MIM capacitor driven from its own source, so both lines of a pair
 * are loaded alike. In the measured pass one line of column c steps down in the small-signal read of
 * block c: BLB0 (+40 mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV). The calibration pass steps
-* BLB0 alone, to find how far a line moves per volt of its step.
+* BLB0 and BL1 at the same times, to find how far a line moves per volt of its step. Blocks 2 and 3
+* leave their lines as blocks 0 and 1 do, so the same figures serve them.
 VIBL0 IBL0 0 PWL(0 0 28n 0 28.1n 0)
 XCIBL0 BL0 IBL0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 VIBLB0 IBLB0 0 PWL(0 0 28n 0 28.1n 0)
@@ -254,20 +255,23 @@ save v(vdd) v(q) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(x
 save v(xc15_0.q) v(xc15_1.q) v(xc15_2.q) v(xc15_3.q)
 save @m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xm2.msky130_fd_pr__pfet_01v8[gm]
 
-* calibration pass: BLB0 steps by 0.4 V in the first small-signal read
+* calibration pass: BLB0 and BL1 step by 0.4 V in the small-signal reads of blocks 0 and 1
 let cal = 0.4
 alter @viblb0[pwl] = [ 0 0 28.0e-9 0 28.1e-9 -0.4 ]
-tran 50p 29.2n 0 1n
-linearize v(bl0) v(blb0)
+alter @vibl1[pwl] = [ 0 0 62.0e-9 0 62.1e-9 -0.4 ]
+tran 50p 63.2n 0 1n
+linearize v(bl0) v(blb0) v(bl1) v(blb1)
 let dt = 50e-12
 let k = floor((27.95e-9)/dt + 0.5)
 let diff_a = v(bl0)[k] - v(blb0)[k]
 let k = floor((29.00e-9)/dt + 0.5)
 let diff_b = v(bl0)[k] - v(blb0)[k]
 let per_volt_blb = abs(diff_b - diff_a)/cal
-* DL carries M1's gate through S2 in phase one, so a BL line moves less: 0.761 to 0.790 times as
-* far as a BLB line over the five corners and two samples of each
-let per_volt_bl = 0.775*per_volt_blb
+let k = floor((61.95e-9)/dt + 0.5)
+let diff_a = v(bl1)[k] - v(blb1)[k]
+let k = floor((63.00e-9)/dt + 0.5)
+let diff_b = v(bl1)[k] - v(blb1)[k]
+let per_volt_bl = abs(diff_b - diff_a)/cal
 
 * measured pass
 let step_blb0 = -0.042/per_volt_blb
@@ -290,8 +294,6 @@ let wrong_full = 0
 let wrong40 = 0
 let wrong20 = 0
 let margin_full_mv = 1e3
-let margin40_mv = 1e3
-let margin20_mv = 1e3
 
 * block c: write at t0 + c*block, full-swing read 10 ns later, small-signal read 22 ns later;
 * data written and read in full is c mod 2, the small signal reads its inverse
@@ -302,8 +304,8 @@ foreach c 0 1 2 3
 
   * the written cell, just before the full-swing read
   let k = floor((start + 9.9e-9)/dt + 0.5)
-  let cell = v(xc15_{$c}.q)[k]
-  if (cell gt half) ne (bit gt 0.5)
+  let got = v(xc15_{$c}.q)[k] gt half
+  if got ne bit
     let wrong_write = wrong_write + 1
   end
 
@@ -318,7 +320,8 @@ foreach c 0 1 2 3
     let margin_full_mv = margin
   end
   let k = floor((start + 19.5e-9)/dt + 0.5)
-  if (v(q)[k] gt half) ne (bit gt 0.5)
+  let got = v(q)[k] gt half
+  if got ne bit
     let wrong_full = wrong_full + 1
   end
 
@@ -344,35 +347,48 @@ foreach c 0 1 2 3
   let in2_b = v(xs.xsa.in2)[k]
   let drain_b = v(xs.xsa.drain)[k]
   let gate_b = v(xs.xsa.gate)[k]
-  let margin = -1e3*sense_sign*(in2_b - in2_a)
+  let move = 1e3*(in2_b - in2_a)
   let stage_gain = (drain_b - drain_a)/(gate_a - gate_b)
+  echo stage_gain = $&stage_gain
   let k = floor((start + 31.5e-9)/dt + 0.5)
-  let wrong = (v(q)[k] gt half) eq (bit gt 0.5)
+  let got = v(q)[k] gt half
+  let wrong = got eq bit
   if $c lt 2
     echo dv40_mv = $&dv_mv
-    echo margin40_read_mv = $&margin
-    echo stage_gain = $&stage_gain
     let wrong40 = wrong40 + wrong
-    if margin lt margin40_mv
-      let margin40_mv = margin
-    end
   else
     echo dv20_mv = $&dv_mv
-    echo margin20_read_mv = $&margin
     let wrong20 = wrong20 + wrong
-    if margin lt margin20_mv
-      let margin20_mv = margin
-    end
+  end
+  if $c eq 0
+    let move_p40 = move
+  end
+  if $c eq 1
+    let move_m40 = move
+  end
+  if $c eq 2
+    let move_p20 = move
+  end
+  if $c eq 3
+    let move_m20 = move
   end
 end
+
+* margins: I1's input move towards the correct side, from the end of phase one to LAT opening
+let margin_p40_mv = move_p40
+let margin_m40_mv = -move_m40
+let margin_p20_mv = move_p20
+let margin_m20_mv = -move_m20
 
 echo wrong_write = $&wrong_write
 echo wrong_full = $&wrong_full
 echo wrong40 = $&wrong40
 echo wrong20 = $&wrong20
 echo margin_full_mv = $&margin_full_mv
-echo margin40_mv = $&margin40_mv
-echo margin20_mv = $&margin20_mv
+echo margin_p40_mv = $&margin_p40_mv
+echo margin_m40_mv = $&margin_m40_mv
+echo margin_p20_mv = $&margin_p20_mv
+echo margin_m20_mv = $&margin_m20_mv
 rusage time
 .endc
 .end
