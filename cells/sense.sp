@@ -17,8 +17,6 @@ XAP1 phase1n PHI1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XAP2 phase1b zero phase1n VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.487 pd=1.98 ps=3.94
 XAN1 phase1b PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAN2 phase1b zero VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XAIP phase1 phase1b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAIN phase1 phase1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up window: SAEN delayed by two slow inverters
 XSIP saenb SAEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -71,11 +69,18 @@ XS1DP1 hold zero hold VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XS1DN2 drain zerod drain VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS1DP2 drain zero drain VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* S2 and S3, minimum lvt gates: standard devices are both off at the ss precharge level
-XS2N DL phase1 gate VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2P DL phase1b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3N DLB phase2 gate VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3P DLB phase2b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* S2 and S3
+* pMOS only, lvt because a standard device is off at the ss precharge level. A pMOS cannot pull M1's
+* gate below about 0.5 V, so after a full-swing read of 0 the gate waits there, not at 0 V, for S3.
+* From 0 V, S3's charge sharing took DLB down by 80 mV at ss, -40 C, and the gate's step kicked the
+* drain up through M1's Cgd, so the drain came back only after LAT had opened. 0.84 wide, so S3
+* still settles the gate onto DLB within 0.2 ns at ss.
+XS2P DL phase1b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS3P DLB phase2b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* S3's channel is drawn from the gate and DLB, while S2's is split between DL and the floating gate.
+* This dummy turns off as S3 turns on and returns part of the difference, which left the +-40 mV reads
+* 60 mV apart at I1's input at ff without it.
+XS3D gate phase2 gate VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage
 * 11 fF coupling, five times the inverter input
@@ -100,4 +105,9 @@ XO2P mid2 mid1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XO2N mid2 mid1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XO3P SAO mid2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XO3N SAO mid2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* estimated wires until the slice is drawn: gate net with S2 and S3 against it, drain, hold node
+CWG gate VSS 1f
+CWD drain VSS 1.5f
+CWH hold VSS 0.5f
 .ends sense
