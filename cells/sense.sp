@@ -73,8 +73,8 @@ XS1DP2 drain zero drain VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * pMOS only, lvt because a standard device is off at the ss precharge level. A pMOS cannot pull M1's
 * gate below about 0.5 V, so after a full-swing read of 0 the gate waits there, not at 0 V, for S3.
 * From 0 V, S3's charge sharing took DLB down by 80 mV at ss, -40 C, and the gate's step kicked the
-* drain up through M1's Cgd, so the drain came back only after LAT had opened. 0.84 wide, so S3
-* still settles the gate onto DLB within 0.2 ns at ss.
+* drain up through M1's Cgd, so the drain came back only after LAT had opened. Each is as wide as
+* the old pMOS and nMOS halves together, since it carries the line alone.
 XS2P DL phase1b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XS3P DLB phase2b gate VDDP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * S3's channel is drawn from the gate and DLB, while S2's is split between DL and the floating gate.
