@@ -166,3 +166,43 @@ In ``wakeup``, the ``linearize`` and ``wrdata`` of the 256 cells take 40 ms a ca
 the three transients of the kit-cell sequencer, at about 60 s each at tt. A step of 0.1 ns, as in
 the other whole-macro benches, took 46 s of analysis for the edge case against 63 s at 0.05 ns,
 and moved its wake-up time from 10.485 to 10.498 ns. At ss it gave 10.917 ns.
+
+Full-swing reads at ss after another access
+-------------------------------------------
+
+*Failed:* in a 40-sample ``sense`` run at ss, sample 15 latched the third full-swing read (column
+2, data 0) as 1. A held-out draw failed 4 reads in 100.
+
+*Cause:* the waveforms of that sample showed the chain. One precharge step after the previous
+access leaves DL and DLB near 0.82 V. In a read of 0, DL and M1's gate fall to 0 V in phase one, so
+M1 turns off and M2, diode-connected on C1, is still creeping towards zero current (about 0.9 uA
+left when S1 opens). When S3 closed, M1's gate shared its charge with DLB and took it from 0.824 to
+0.745 V, where M1 (in weak inversion at -40 C) carried only a little more than M2's leftover
+current. The 0.75 V step of the gate also kicked the drain up by about 130 mV through M1's Cgd.
+The drain came back below its phase-one level 1.7 ns after S3 closed, after LAT had opened. The
+offset cancellation does not act in this read, because M2 holds a current that no longer depends
+on M1.
+
+*Fix:* S2 and S3 are pMOS only (pfet_01v8_lvt, 0.84/0.35). A pMOS pass device stops pulling M1's
+gate down about a threshold above 0 V, so after a read of 0 the gate waits near 0.5 V instead of
+0 V. The drop on DLB and the kick on the drain shrink by about two thirds, and the worst
+full-swing margin at ss (I1's input move at LAT opening) rose from 16 to 127 mV on the nominal
+die (runs of copies of the ``sense`` deck at ss, the first cut with the estimated wires against this one). Without the nMOS halves the switches' injection no longer cancels, which moved the +-40 mV
+reads 60 mV apart at I1's input at ff, so a dummy of S3 (pfet_01v8, 0.42/0.15, gated by the
+inverse phase) returns part of S3's channel charge.
+
+Attempts, each on the sense bench at ss (the figures name the run):
+
+#. Footer 0.84/1, footer 1.26/2, and M1 at 3/0.2: sample 15 still latched the read wrongly
+   (earlier design, ``signoff sim ... sense --corner ss``). M1's current and its Cgd grow together,
+   so a wider M1 recovers no faster.
+#. A bleed nfet from the drain, 0.42/16 and 0.42/8 gated by SAEN (2.6 and 5 uA at ss): sample 15
+   then read correctly, but the +40 mV read's I1 move fell from 60 to 22 and 31 mV, because M2's
+   larger current raises the output conductance and gm2/gm1.
+#. A follower from VDDP that lifts M1's gate in a four-inverter gap between S2 and S3: correct on
+   sample 15, but in 40 samples at ss with the new bench 3 samples read +40 mV as 0. In sample 40
+   the follower took the gate from 0.81 to 0.91 V, above the line, and the gate's extra charge then
+   raised DLB by 27 mV. A floating gate in a longer gap also drifts with S2's injection.
+#. The same follower on DL, while S2 is still closed and S1 already open: the cell, whose wordline
+   is still on, pulled DL back from 0.5 to 0.09 V before S2 opened.
+#. pMOS-only S2 and S3 with the S3 dummy: the fix above.

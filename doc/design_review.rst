@@ -194,3 +194,132 @@ Review of the changed plan
      - The estimated line capacitors are reduced by the injection capacitance. With SAEN
        standing on (N1) there is no drift to count.
      - ``sense``
+
+Review of the first cut
+-----------------------
+
+The first cut was run as CI runs it on a clean clone, and the access and sense waveforms at ss
+were read. The cases below came out of that run and of one more reading of the plan against the
+measured facts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - F1
+     - CI cost. A clean clone took 74 minutes and 501 CPU-minutes on 8 cores, and ``array64`` (tt)
+       and ``rows16`` (sf) passed their 60-minute limits.
+     - fatal
+     - ``rows16`` runs the sequencer RTL through d_cosim. ``array64`` runs its two halves as two
+       ngspice runs at once. ``sense`` measures in one pass after a short calibration. The jobs
+       of ``make check`` follow the cores and the free memory.
+     - the README's run-time table, from the last clean-clone run
+   * - F2
+     - ss, -40 C, a full-swing read of 0 after another access. M1's gate is at 0 V when S3
+       closes, the charge it shares takes DLB to 0.745 V, and the gate's step kicks the drain up.
+       1 of 40 samples latched the wrong bit.
+     - fatal
+     - S2 and S3 are pMOS only, so M1's gate waits near 0.5 V instead of 0 V. A dummy of S3 takes
+       back the injection that the missing nMOS halves no longer cancel. The design notes keep
+       the attempts.
+     - ``sense`` rows ``sense_full``, ``sense_full_margin`` and ``sense_full_margin_mean``
+   * - F3
+     - The sense bench's first reads started from the operating point (1.04 V at ss), not from
+       the 0.8 V that back-to-back accesses leave.
+     - serious
+     - Every measured read in ``sense`` follows a write or a read on the same lines, and SEL is
+       released for each restore step as in the macro.
+     - ``sense``
+   * - F4
+     - A count of wrong reads over 40 samples passes four times in five at 2.5 sigma.
+     - serious
+     - ``sense`` prints a signed margin for every read. The full-swing margin is held to a mean of
+       4.5 sigma, and the +-40 mV margins are printed against the same aim as stretch rows.
+     - ``sense_full_margin``, ``sense_p40_margin``, ``sense_m40_margin``
+   * - F5
+     - No write was simulated with mismatch.
+     - serious
+     - ``sense`` writes the inverse into every cell that it reads next, through the write driver
+       and the mux, in each of its 40 samples at every corner.
+     - row ``sense_write``
+   * - F6
+     - With ``rows16`` on d_cosim, the kit-cell sequencer's races during writes (RA against WLEN
+       at ff, WE, SEL and WLEN at sf) were simulated nowhere.
+     - serious
+     - ``writes`` runs the kit-cell sequencer at every corner: two back-to-back writes to
+       different rows and columns with the row address moving at the second write's edge, then a
+       read of each.
+     - rows ``write_pair_reads``, ``write_pair_keeps_cells``, ``write_pair_wordlines``
+   * - F7
+     - Extraction adds route capacitance to M1's gate net and renames inner nets, so the margin
+       could shrink and ``sense``'s figures could drop out.
+     - serious
+     - Estimated loads on M1's gate (1 fF), the drain (1.5 fF) and the hold node (0.5 fF) are in
+       ``sense`` until the slice is drawn. Figures from labelled nets come with the layout.
+     - ``sense`` (*later* on the extracted slice)
+   * - F8
+     - Six of the 6.93 ns of access are clock periods, so the model's 10% row checks little.
+     - serious
+     - Rows on the LAT-to-Q error and each step's slack come with the model.
+     - model bench (*later*)
+
+Review of the changed sense amplifier
+-------------------------------------
+
+A first fix of F2 lifted M1's gate with a follower from VDDP in a gap of four inverter delays
+between S2 and S3. One reviewer with only the specification and the changed plan worked it by hand
+and in small decks of their own. The lift was then replaced by pMOS-only switches (F2), which
+answers Q1 and Q2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - Q1
+     - The lift moves the Miller kick earlier but does not remove it. With lines near 0.76 V at
+       ss, I1's input is on the wrong side at LAT.
+     - serious
+     - The lift was removed. M1's gate no longer falls below about 0.5 V.
+     - ``sense_full_margin`` at ss
+   * - Q2
+     - The lift raises the gate of a small-signal read by about 16 mV at ss, an offset of about
+       7 mV towards 0.
+     - fatal
+     - The lift was removed. The 40-sample ``sense`` run with the lift had 3 wrong +40 mV reads
+       at ss, which confirmed the case.
+     - ``sense_40mv`` at ss
+   * - Q3
+     - If SAEN were low when idle, S2 and S3 would bridge DL and DLB through M1's gate during
+       writes. If it is high, the amplifiers' standing current would exceed the read-current row.
+     - none
+     - SAEN stands high whenever the macro is awake (N1), so the bridge never forms, and
+       ``read50`` measured 154 uA at tt against 200 uA.
+     - ``read50``, ``writes``
+   * - Q4
+     - I1's input move at LAT opening does not predict the latched bit exactly, because the
+       output NOR switches below I1's trip point.
+     - minor
+     - The margins are kept as a measure of the first stage and I1, and every row on the decision
+       itself counts latched bits.
+     - ``sense``
+   * - Q5
+     - The reviewer's estimate put a ``sense`` sample at 6 minutes.
+     - none
+     - Measured at 15 to 25 s of CPU a sample, because the bench's step follows the edges.
+     - the README's run-time table
+   * - Q6
+     - A fixed BL/BLB ratio in the calibration left the applied differential up to 2% short.
+     - minor
+     - The calibration pass steps one line of each side (BLB0 and BL1) and scales each step from
+       its own line.
+     - row ``sense_40mv_stimulus``
