@@ -6,12 +6,14 @@
 VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 
-* Four blocks of three back-to-back accesses, one block a column: a write of row 15 (five steps),
-* a full-swing read of it (six steps), then a small-signal read (six steps) with the wordlines off
-* and a step injected on one line. Every measured read thus starts from the line levels that the
-* access before it left. Block c starts at t0 + c*block, and the controls leave one flop delay after
-* each edge.
-.param t0=4n step=2n block=34n flop=0.3n edge=0.1n
+* Four blocks of three back-to-back accesses, one block a column c, after a first write of column 0:
+* a write of row 15 in the next column (five steps), a full-swing read of row 15 in column c (six
+* steps), then a small-signal read of column c (six steps) with the wordlines off and a step
+* injected on one line. Row 15 holds c mod 2 once written, so every full-swing read follows a write
+* of the opposite data on the same data lines, and every small-signal read follows a full-swing read
+* of the opposite data on the same column. Block c starts at t0 + step0 + c*block, and the controls
+* leave one flop delay after each edge.
+.param t0=4n step0=10n step=2n block=34n flop=0.3n edge=0.1n
 
 * injection 2.0 ns after edge 0 of the small-signal read, about when a wordline rises at ss; the
 * steps are scaled in the control section from a calibration pass
@@ -131,25 +133,25 @@ CWL13 WL13 0 7.7f
 CWL14 WL14 0 7.7f
 CWL15 WL15 0 7.7f
 * row 15 is written and read in every block; the wordline rises 1.6 ns after edge 0 and falls
-* after edge 3, as in the macro at ss
-VWL WLIN 0 PWL(0 0 4n 0 5.6n 0 {5.6n+edge} {vdd} 11.3n {vdd} {11.3n+edge} 0 15.6n 0 {15.6n+edge} {vdd}
-+ 21.3n {vdd} {21.3n+edge} 0 38n 0) r=4n
+* after edge 3, as in the macro at ss. Each source gives the first write, then repeats one block.
+VWL WLIN 0 PWL(0 0 5.6n 0 {5.6n+edge} {vdd} 11.3n {vdd} {11.3n+edge} 0 14n 0 15.6n 0 {15.6n+edge} {vdd}
++ 21.3n {vdd} {21.3n+edge} 0 25.6n 0 {25.6n+edge} {vdd} 31.3n {vdd} {31.3n+edge} 0 48n 0) r=14n
 
 * slice controls through kit buffers, 70 um of wire each at 0.12 fF/um; one block is repeated
-VPRE PRE_I 0 PWL(0 {vdd} 4n {vdd} 4.3n {vdd} 4.4n 0 12.3n 0 12.4n {vdd} 14.3n {vdd} 14.4n 0 24.3n 0 24.4n {vdd}
-+ 26.3n {vdd} 26.4n 0 36.3n 0 36.4n {vdd} 38n {vdd}) r=4n
+VPRE PRE_I 0 PWL(0 {vdd} 4.3n {vdd} 4.4n 0 12.3n 0 12.4n {vdd} 14n {vdd} 14.3n {vdd} 14.4n 0 22.3n 0
++ 22.4n {vdd} 24.3n {vdd} 24.4n 0 34.3n 0 34.4n {vdd} 36.3n {vdd} 36.4n 0 46.3n 0 46.4n {vdd} 48n {vdd}) r=14n
 XBPRE PRE_I 0 0 VDDP VDDP PRE sky130_fd_sc_hd__buf_2
 CWPRE PRE 0 8.4f
 XBPREB PRE_I 0 0 VDDP VDDP PREB sky130_fd_sc_hd__inv_2
 CWPREB PREB 0 8.4f
 
-VPHI1 PHI1_I 0 PWL(0 {vdd} 4n {vdd} 18.3n {vdd} 18.4n 0 24.3n 0 24.4n {vdd} 30.3n {vdd} 30.4n 0 36.3n 0 36.4n {vdd}
-+ 38n {vdd}) r=4n
+VPHI1 PHI1_I 0 PWL(0 {vdd} 14n {vdd} 28.3n {vdd} 28.4n 0 34.3n 0 34.4n {vdd} 40.3n {vdd} 40.4n 0 46.3n 0
++ 46.4n {vdd} 48n {vdd}) r=14n
 XBPHI1 PHI1_I 0 0 VDDP VDDP PHI1 sky130_fd_sc_hd__buf_2
 CWPHI1 PHI1 0 8.4f
 
-VPHI2 PHI2_I 0 PWL(0 0 4n 0 18.3n 0 18.4n {vdd} 24.3n {vdd} 24.4n 0 30.3n 0 30.4n {vdd} 36.3n {vdd} 36.4n 0
-+ 38n 0) r=4n
+VPHI2 PHI2_I 0 PWL(0 0 14n 0 28.3n 0 28.4n {vdd} 34.3n {vdd} 34.4n 0 40.3n 0 40.4n {vdd} 46.3n {vdd} 46.4n 0
++ 48n 0) r=14n
 XBPHI2 PHI2_I 0 0 VDDP VDDP PHI2 sky130_fd_sc_hd__buf_2
 CWPHI2 PHI2 0 8.4f
 
@@ -158,50 +160,51 @@ VSAEN SAEN_I 0 PWL(0 0 1n 0 {1n+edge} {vdd})
 XBSAEN SAEN_I 0 0 VDDP VDDP SAEN sky130_fd_sc_hd__buf_2
 CWSAEN SAEN 0 8.4f
 
-VWE WE_I 0 PWL(0 0 4n 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 38n 0) r=4n
+VWE WE_I 0 PWL(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 14n 0 14.3n 0 14.4n {vdd} 22.3n {vdd} 22.4n 0
++ 48n 0) r=14n
 XBWE WE_I 0 0 VDDP VDDP WE sky130_fd_sc_hd__buf_2
 CWWE WE 0 8.4f
 XBWEB WE_I 0 0 VDDP VDDP WEB sky130_fd_sc_hd__inv_2
 CWWEB WEB 0 8.4f
 
-* D is taken at every edge 0. It is 1 for the writes of blocks 1 and 3 and 0 otherwise, so every read
-* sees the same write-driver loading on its lines.
-VDIN DIN_I 0 PULSE(0 {vdd} {t0+block+flop} {edge} {edge} {5*step-edge} {2*block})
+* D is taken at every edge 0. It is 1 for the writes of columns 1 and 3, in blocks 0 and 2, and 0
+* otherwise, so every read sees the same write-driver loading on its lines.
+VDIN DIN_I 0 PULSE(0 {vdd} {t0+step0+flop} {edge} {edge} {5*step-edge} {2*block})
 XBDIN DIN_I 0 0 VDDP VDDP DIN sky130_fd_sc_hd__buf_2
 CWDIN DIN 0 8.4f
 
-* column c is selected for the three accesses of block c, and released for each restore step
-VSEL0 SEL0_I 0 PWL(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 14.3n 0 14.4n {vdd} 24.3n {vdd} 24.4n 0
-+ 26.3n 0 26.4n {vdd} 36.3n {vdd} 36.4n 0)
+* column c is selected for its write and its two reads, and released for each restore step
+VSEL0 SEL0_I 0 PWL(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 24.3n 0 24.4n {vdd} 34.3n {vdd} 34.4n 0 36.3n 0 36.4n
++ {vdd} 46.3n {vdd} 46.4n 0 116.3n 0 116.4n {vdd} 124.3n {vdd} 124.4n 0)
 XBSEL0 SEL0_I 0 0 VDDP VDDP SEL0 sky130_fd_sc_hd__buf_2
 CWSEL0 SEL0 0 8.4f
 XBSELB0 SEL0_I 0 0 VDDP VDDP SELB0 sky130_fd_sc_hd__inv_2
 CWSELB0 SELB0 0 8.4f
 
-VSEL1 SEL1_I 0 PWL(0 0 38.3n 0 38.4n {vdd} 46.3n {vdd} 46.4n 0 48.3n 0 48.4n {vdd} 58.3n {vdd} 58.4n 0
-+ 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0)
+VSEL1 SEL1_I 0 PWL(0 0 14.3n 0 14.4n {vdd} 22.3n {vdd} 22.4n 0 58.3n 0 58.4n {vdd} 68.3n {vdd} 68.4n 0 70.3n 0
++ 70.4n {vdd} 80.3n {vdd} 80.4n 0)
 XBSEL1 SEL1_I 0 0 VDDP VDDP SEL1 sky130_fd_sc_hd__buf_2
 CWSEL1 SEL1 0 8.4f
 XBSELB1 SEL1_I 0 0 VDDP VDDP SELB1 sky130_fd_sc_hd__inv_2
 CWSELB1 SELB1 0 8.4f
 
-VSEL2 SEL2_I 0 PWL(0 0 72.3n 0 72.4n {vdd} 80.3n {vdd} 80.4n 0 82.3n 0 82.4n {vdd} 92.3n {vdd} 92.4n 0
-+ 94.3n 0 94.4n {vdd} 104.3n {vdd} 104.4n 0)
+VSEL2 SEL2_I 0 PWL(0 0 48.3n 0 48.4n {vdd} 56.3n {vdd} 56.4n 0 92.3n 0 92.4n {vdd} 102.3n {vdd} 102.4n 0 104.3n 0
++ 104.4n {vdd} 114.3n {vdd} 114.4n 0)
 XBSEL2 SEL2_I 0 0 VDDP VDDP SEL2 sky130_fd_sc_hd__buf_2
 CWSEL2 SEL2 0 8.4f
 XBSELB2 SEL2_I 0 0 VDDP VDDP SELB2 sky130_fd_sc_hd__inv_2
 CWSELB2 SELB2 0 8.4f
 
-VSEL3 SEL3_I 0 PWL(0 0 106.3n 0 106.4n {vdd} 114.3n {vdd} 114.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd}
-+ 126.4n 0 128.3n 0 128.4n {vdd} 138.3n {vdd} 138.4n 0)
+VSEL3 SEL3_I 0 PWL(0 0 82.3n 0 82.4n {vdd} 90.3n {vdd} 90.4n 0 126.3n 0 126.4n {vdd} 136.3n {vdd} 136.4n 0 138.3n 0
++ 138.4n {vdd} 148.3n {vdd} 148.4n 0)
 XBSEL3 SEL3_I 0 0 VDDP VDDP SEL3 sky130_fd_sc_hd__buf_2
 CWSEL3 SEL3 0 8.4f
 XBSELB3 SEL3_I 0 0 VDDP VDDP SELB3 sky130_fd_sc_hd__inv_2
 CWSELB3 SELB3 0 8.4f
 
 * the latch is on the always-on supply
-VLAT LAT_I 0 PWL(0 0 4n 0 20.3n 0 20.4n {vdd} 22.3n {vdd} 22.4n 0 32.3n 0 32.4n {vdd} 34.3n {vdd} 34.4n 0
-+ 38n 0) r=4n
+VLAT LAT_I 0 PWL(0 0 14n 0 30.3n 0 30.4n {vdd} 32.3n {vdd} 32.4n 0 42.3n 0 42.4n {vdd} 44.3n {vdd} 44.4n 0
++ 48n 0) r=14n
 XBLAT LAT_I 0 0 VDD VDD LAT sky130_fd_sc_hd__buf_2
 CWLAT LAT 0 8.4f
 
@@ -213,21 +216,21 @@ XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_2
 * block c: BLB0 (+40 mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV). The calibration pass steps
 * BLB0 and BL1 at the same times, to find how far a line moves per volt of its step. Blocks 2 and 3
 * leave their lines as blocks 0 and 1 do, so the same figures serve them.
-VIBL0 IBL0 0 PWL(0 0 28n 0 28.1n 0)
+VIBL0 IBL0 0 PWL(0 0 38n 0 38.1n 0)
 XCIBL0 BL0 IBL0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBLB0 IBLB0 0 PWL(0 0 28n 0 28.1n 0)
+VIBLB0 IBLB0 0 PWL(0 0 38n 0 38.1n 0)
 XCIBLB0 BLB0 IBLB0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBL1 IBL1 0 PWL(0 0 62n 0 62.1n 0)
+VIBL1 IBL1 0 PWL(0 0 72n 0 72.1n 0)
 XCIBL1 BL1 IBL1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBLB1 IBLB1 0 PWL(0 0 62n 0 62.1n 0)
+VIBLB1 IBLB1 0 PWL(0 0 72n 0 72.1n 0)
 XCIBLB1 BLB1 IBLB1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBL2 IBL2 0 PWL(0 0 96n 0 96.1n 0)
+VIBL2 IBL2 0 PWL(0 0 106n 0 106.1n 0)
 XCIBL2 BL2 IBL2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBLB2 IBLB2 0 PWL(0 0 96n 0 96.1n 0)
+VIBLB2 IBLB2 0 PWL(0 0 106n 0 106.1n 0)
 XCIBLB2 BLB2 IBLB2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBL3 IBL3 0 PWL(0 0 130n 0 130.1n 0)
+VIBL3 IBL3 0 PWL(0 0 140n 0 140.1n 0)
 XCIBL3 BL3 IBL3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-VIBLB3 IBLB3 0 PWL(0 0 130n 0 130.1n 0)
+VIBLB3 IBLB3 0 PWL(0 0 140n 0 140.1n 0)
 XCIBLB3 BLB3 IBLB3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * Stored data. Rows 0 to 14: columns 0 and 2 hold 0, columns 1 and 3 hold 1, so the leakage of
@@ -257,19 +260,19 @@ save @m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xm2.msky130_fd_pr__pfe
 
 * calibration pass: BLB0 and BL1 step by 0.4 V in the small-signal reads of blocks 0 and 1
 let cal = 0.4
-alter @viblb0[pwl] = [ 0 0 28.0e-9 0 28.1e-9 -0.4 ]
-alter @vibl1[pwl] = [ 0 0 62.0e-9 0 62.1e-9 -0.4 ]
-tran 50p 63.2n 0 1n
+alter @viblb0[pwl] = [ 0 0 38.0e-9 0 38.1e-9 -0.4 ]
+alter @vibl1[pwl] = [ 0 0 72.0e-9 0 72.1e-9 -0.4 ]
+tran 50p 73.2n 0 1n
 linearize v(bl0) v(blb0) v(bl1) v(blb1)
 let dt = 50e-12
-let k = floor((27.95e-9)/dt + 0.5)
+let k = floor((37.95e-9)/dt + 0.5)
 let diff_a = v(bl0)[k] - v(blb0)[k]
-let k = floor((29.00e-9)/dt + 0.5)
+let k = floor((39.00e-9)/dt + 0.5)
 let diff_b = v(bl0)[k] - v(blb0)[k]
 let per_volt_blb = abs(diff_b - diff_a)/cal
-let k = floor((61.95e-9)/dt + 0.5)
+let k = floor((71.95e-9)/dt + 0.5)
 let diff_a = v(bl1)[k] - v(blb1)[k]
-let k = floor((63.00e-9)/dt + 0.5)
+let k = floor((73.00e-9)/dt + 0.5)
 let diff_b = v(bl1)[k] - v(blb1)[k]
 let per_volt_bl = abs(diff_b - diff_a)/cal
 
@@ -278,11 +281,11 @@ let step_blb0 = -0.042/per_volt_blb
 let step_bl1 = -0.042/per_volt_bl
 let step_blb2 = -0.021/per_volt_blb
 let step_bl3 = -0.021/per_volt_bl
-alter @viblb0[pwl] = [ 0 0 28.0e-9 0 28.1e-9 $&step_blb0 ]
-alter @vibl1[pwl] = [ 0 0 62.0e-9 0 62.1e-9 $&step_bl1 ]
-alter @viblb2[pwl] = [ 0 0 96.0e-9 0 96.1e-9 $&step_blb2 ]
-alter @vibl3[pwl] = [ 0 0 130.0e-9 0 130.1e-9 $&step_bl3 ]
-tran 50p 138n 0 1n
+alter @viblb0[pwl] = [ 0 0 38.0e-9 0 38.1e-9 $&step_blb0 ]
+alter @vibl1[pwl] = [ 0 0 72.0e-9 0 72.1e-9 $&step_bl1 ]
+alter @viblb2[pwl] = [ 0 0 106.0e-9 0 106.1e-9 $&step_blb2 ]
+alter @vibl3[pwl] = [ 0 0 140.0e-9 0 140.1e-9 $&step_bl3 ]
+tran 50p 148n 0 1n
 * one sample every 50 ps, so a time maps to an index
 linearize
 let dt = 50e-12
@@ -295,17 +298,36 @@ let wrong40 = 0
 let wrong20 = 0
 let margin_full_mv = 1e3
 
-* block c: write at t0 + c*block, full-swing read 10 ns later, small-signal read 22 ns later;
-* data written and read in full is c mod 2, the small signal reads its inverse
+* the first write, of column 0
+let k = floor(13.9e-9/dt + 0.5)
+let got = v(xc15_0.q)[k] gt half
+if got ne 0
+  let wrong_write = wrong_write + 1
+end
+
+* block c: a write of column c + 1 at t0 + step0 + c*block, then the full-swing read of column c
+* 10 ns later and its small-signal read 22 ns later; column c holds c mod 2, and the small signal
+* reads its inverse
 foreach c 0 1 2 3
-  let start = 4e-9 + $c*34e-9
+  let start = 14e-9 + $c*34e-9
   let bit = $c - 2*floor($c/2)
   let sense_sign = 2*bit - 1
 
-  * the written cell, just before the full-swing read
+  * the written cell of the next column, just before the full-swing read
   let k = floor((start + 9.9e-9)/dt + 0.5)
-  let got = v(xc15_{$c}.q)[k] gt half
-  if got ne bit
+  if $c eq 0
+    let got = v(xc15_1.q)[k] gt half
+  end
+  if $c eq 1
+    let got = v(xc15_2.q)[k] gt half
+  end
+  if $c eq 2
+    let got = v(xc15_3.q)[k] gt half
+  end
+  if $c eq 3
+    let got = v(xc15_0.q)[k] gt half
+  end
+  if got eq bit
     let wrong_write = wrong_write + 1
   end
 

@@ -43,9 +43,10 @@ XDIP phase2b phase2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 XDIN phase2b phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
-* the bitlines sit near 0.75 V at ss, -40 C, where M1 is in weak inversion; 2/0.2 carries
-* about 2 uA there, enough for M2 to settle C1 in phase one, with 2 fF of gate
-XM1 drain gate tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bitlines sit near 0.75 V at ss, -40 C, where M1 is in weak inversion. Its threshold cancels,
+* so it takes the shortest length, for the most current at that level. A read of 0 just after a
+* write of 1 finds DLB restored to only 0.74 V, and at 0.2 um M1 then lost to M2's leftover current.
+XM1 drain gate tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide enough to stay in weak inversion at ss and keep the drain near 1 V at ff
 XM2 drain hold VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 50 fF hold capacitor
