@@ -183,7 +183,7 @@ The drain came back below its phase-one level 1.7 ns after S3 closed, after LAT 
 offset cancellation does not act in this read, because M2 holds a current that no longer depends
 on M1.
 
-*Fix:* S2 and S3 are pMOS only (pfet_01v8_lvt, 0.84/0.35). A pMOS pass device stops pulling M1's
+*Fix:* S2 and S3 are pMOS only (pfet_01v8_lvt, 0.84/0.35), and M1 is 2/0.15. A pMOS pass device stops pulling M1's
 gate down about a threshold above 0 V, so after a read of 0 the gate waits near 0.5 V instead of
 0 V. The drop on DLB and the kick on the drain shrink by about two thirds, and the worst
 full-swing margin at ss (I1's input move at LAT opening) rose from 16 to 127 mV on the nominal
@@ -205,4 +205,15 @@ Attempts, each on the sense bench at ss (the figures name the run):
    raised DLB by 27 mV. A floating gate in a longer gap also drifts with S2's injection.
 #. The same follower on DL, while S2 is still closed and S1 already open: the cell, whose wordline
    is still on, pulled DL back from 0.5 to 0.09 V before S2 opened.
-#. pMOS-only S2 and S3 with the S3 dummy: the fix above.
+#. pMOS-only S2 and S3 with the S3 dummy: the sense bench passed at every corner, but ``writes``
+   at ss then read bit 2 of word 22 as 1. That read of 0 follows a write of 1 on the same data
+   lines, so DLB starts from one restore step after 0 V, and M1 at 0.2 um beat M2's leftover
+   current only after LAT had closed. The same run failed at two crossings (the kit's fs model at
+   1.62 V, -40 C, and ss with low resistors and capacitors).
+#. The same with M1 at its minimum length, 2/0.15: ``writes`` passed at ss and at both crossings.
+   Its threshold cancels, so the shorter device costs no offset. C1 at 25 fF also passed, but its
+   larger injection widened the -40 mV margin's spread at ff, so C1 stays at 50 fF.
+
+The sense bench missed the case of attempt 5 because each full-swing read followed a write of the
+same data. Each full-swing read now follows a write of the opposite data to the next column, so the
+data lines start from the worst level that a write leaves.
