@@ -6,12 +6,12 @@
 VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 
-* Four blocks of three back-to-back accesses, one block a column c, after a first write of column 0:
-* a write of row 15 in the next column (five steps), a full-swing read of row 15 in column c (six
-* steps), then a small-signal read of column c (six steps) with the wordlines off and a step
-* injected on one line. Row 15 holds c mod 2 once written, so every full-swing read follows a write
-* of the opposite data on the same data lines, and every small-signal read follows a full-swing read
-* of the opposite data on the same column. Block c starts at t0 + step0 + c*block, and the controls
+* Six blocks of three back-to-back accesses after a first write of column 0. Block b works on
+* column c = b mod 4: a write of row 15 in the next column (five steps), a full-swing read of row 15
+* in column c (six steps), then a small-signal read of column c (six steps) with the wordlines off
+* and a step injected on one line. Row 15 holds c mod 2 once written, so every full-swing read
+* follows a write of the opposite data on the same data lines. The small-signal reads of blocks 0
+* to 3 read the opposite of the full-swing read before them, those of blocks 4 and 5 the same. Block b starts at t0 + step0 + b*block, and the controls
 * leave one flop delay after each edge.
 .param t0=4n step0=10n step=2n block=34n flop=0.3n edge=0.1n
 
@@ -167,29 +167,31 @@ CWWE WE 0 8.4f
 XBWEB WE_I 0 0 VDDP VDDP WEB sky130_fd_sc_hd__inv_2
 CWWEB WEB 0 8.4f
 
-* D is taken at every edge 0. It is 1 for the writes of columns 1 and 3, in blocks 0 and 2, and 0
-* otherwise, so every read sees the same write-driver loading on its lines.
+* D is taken at every edge 0. It is 1 for the writes of columns 1 and 3, in blocks 0, 2 and 4, and
+* 0 otherwise, so every read sees the same write-driver loading on its lines.
 VDIN DIN_I 0 PULSE(0 {vdd} {t0+step0+flop} {edge} {edge} {5*step-edge} {2*block})
 XBDIN DIN_I 0 0 VDDP VDDP DIN sky130_fd_sc_hd__buf_2
 CWDIN DIN 0 8.4f
 
-* column c is selected for its write and its two reads, and released for each restore step
+* a column is selected for its writes and reads, and released for each restore step
 VSEL0 SEL0_I 0 PWL(0 0 4.3n 0 4.4n {vdd} 12.3n {vdd} 12.4n 0 24.3n 0 24.4n {vdd} 34.3n {vdd} 34.4n 0 36.3n 0 36.4n
-+ {vdd} 46.3n {vdd} 46.4n 0 116.3n 0 116.4n {vdd} 124.3n {vdd} 124.4n 0)
++ {vdd} 46.3n {vdd} 46.4n 0 116.3n 0 116.4n {vdd} 124.3n {vdd} 124.4n 0 160.3n 0 160.4n {vdd} 170.3n {vdd}
++ 170.4n 0 172.3n 0 172.4n {vdd} 182.3n {vdd} 182.4n 0)
 XBSEL0 SEL0_I 0 0 VDDP VDDP SEL0 sky130_fd_sc_hd__buf_2
 CWSEL0 SEL0 0 8.4f
 XBSELB0 SEL0_I 0 0 VDDP VDDP SELB0 sky130_fd_sc_hd__inv_2
 CWSELB0 SELB0 0 8.4f
 
 VSEL1 SEL1_I 0 PWL(0 0 14.3n 0 14.4n {vdd} 22.3n {vdd} 22.4n 0 58.3n 0 58.4n {vdd} 68.3n {vdd} 68.4n 0 70.3n 0
-+ 70.4n {vdd} 80.3n {vdd} 80.4n 0)
++ 70.4n {vdd} 80.3n {vdd} 80.4n 0 150.3n 0 150.4n {vdd} 158.3n {vdd} 158.4n 0 194.3n 0 194.4n {vdd} 204.3n
++ {vdd} 204.4n 0 206.3n 0 206.4n {vdd} 216.3n {vdd} 216.4n 0)
 XBSEL1 SEL1_I 0 0 VDDP VDDP SEL1 sky130_fd_sc_hd__buf_2
 CWSEL1 SEL1 0 8.4f
 XBSELB1 SEL1_I 0 0 VDDP VDDP SELB1 sky130_fd_sc_hd__inv_2
 CWSELB1 SELB1 0 8.4f
 
 VSEL2 SEL2_I 0 PWL(0 0 48.3n 0 48.4n {vdd} 56.3n {vdd} 56.4n 0 92.3n 0 92.4n {vdd} 102.3n {vdd} 102.4n 0 104.3n 0
-+ 104.4n {vdd} 114.3n {vdd} 114.4n 0)
++ 104.4n {vdd} 114.3n {vdd} 114.4n 0 184.3n 0 184.4n {vdd} 192.3n {vdd} 192.4n 0)
 XBSEL2 SEL2_I 0 0 VDDP VDDP SEL2 sky130_fd_sc_hd__buf_2
 CWSEL2 SEL2 0 8.4f
 XBSELB2 SEL2_I 0 0 VDDP VDDP SELB2 sky130_fd_sc_hd__inv_2
@@ -212,8 +214,8 @@ CWLAT LAT 0 8.4f
 XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_2
 
 * Injection: each line has a 1 um MIM capacitor driven from its own source, so both lines of a pair
-* are loaded alike. In the measured pass one line of column c steps down in the small-signal read of
-* block c: BLB0 (+40 mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV). The calibration pass steps
+* are loaded alike. In the measured pass one line steps down in each small-signal read: BLB0 (+40
+* mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV), then BL0 (-40 mV) and BLB1 (+40 mV). The calibration pass steps
 * BLB0 and BL1 at the same times, to find how far a line moves per volt of its step. Blocks 2 and 3
 * leave their lines as blocks 0 and 1 do, so the same figures serve them.
 VIBL0 IBL0 0 PWL(0 0 38n 0 38.1n 0)
@@ -285,7 +287,9 @@ alter @viblb0[pwl] = [ 0 0 38.0e-9 0 38.1e-9 $&step_blb0 ]
 alter @vibl1[pwl] = [ 0 0 72.0e-9 0 72.1e-9 $&step_bl1 ]
 alter @viblb2[pwl] = [ 0 0 106.0e-9 0 106.1e-9 $&step_blb2 ]
 alter @vibl3[pwl] = [ 0 0 140.0e-9 0 140.1e-9 $&step_bl3 ]
-tran 50p 148n 0 1n
+alter @vibl0[pwl] = [ 0 0 174.0e-9 0 174.1e-9 $&step_bl1 ]
+alter @viblb1[pwl] = [ 0 0 208.0e-9 0 208.1e-9 $&step_blb0 ]
+tran 50p 218n 0 1n
 * one sample every 50 ps, so a time maps to an index
 linearize
 let dt = 50e-12
@@ -305,13 +309,23 @@ if got ne 0
   let wrong_write = wrong_write + 1
 end
 
-* block c: a write of column c + 1 at t0 + step0 + c*block, then the full-swing read of column c
-* 10 ns later and its small-signal read 22 ns later; column c holds c mod 2, and the small signal
-* reads its inverse
-foreach c 0 1 2 3
+* block b: a write of the next column at t0 + step0 + b*block, then the full-swing read of column
+* b mod 4 10 ns later and its small-signal read 22 ns later; column c holds c mod 2, and the small
+* signal reads its inverse in blocks 0 to 3, the same in blocks 4 and 5
+foreach c 0 1 2 3 4 5
   let start = 14e-9 + $c*34e-9
   let bit = $c - 2*floor($c/2)
   let sense_sign = 2*bit - 1
+  let expect = 1 - bit
+  set col = $c
+  if $c eq 4
+    let expect = bit
+    set col = 0
+  end
+  if $c eq 5
+    let expect = bit
+    set col = 1
+  end
 
   * the written cell of the next column, just before the full-swing read
   let k = floor((start + 9.9e-9)/dt + 0.5)
@@ -326,6 +340,12 @@ foreach c 0 1 2 3
   end
   if $c eq 3
     let got = v(xc15_0.q)[k] gt half
+  end
+  if $c eq 4
+    let got = v(xc15_1.q)[k] gt half
+  end
+  if $c eq 5
+    let got = v(xc15_2.q)[k] gt half
   end
   if got eq bit
     let wrong_write = wrong_write + 1
@@ -349,9 +369,9 @@ foreach c 0 1 2 3
 
   * small-signal read: the differential applied, and I1's move
   let k = floor((start + 23.95e-9)/dt + 0.5)
-  let diff_a = v(bl{$c})[k] - v(blb{$c})[k]
+  let diff_a = v(bl{$col})[k] - v(blb{$col})[k]
   let k = floor((start + 25.0e-9)/dt + 0.5)
-  let diff_b = v(bl{$c})[k] - v(blb{$c})[k]
+  let diff_b = v(bl{$col})[k] - v(blb{$col})[k]
   let dv_mv = 1e3*abs(diff_b - diff_a)
   let k = floor((start + 26.25e-9)/dt + 0.5)
   let in2_a = v(xs.xsa.in2)[k]
@@ -374,8 +394,9 @@ foreach c 0 1 2 3
   echo stage_gain = $&stage_gain
   let k = floor((start + 31.5e-9)/dt + 0.5)
   let got = v(q)[k] gt half
-  let wrong = got eq bit
-  if $c lt 2
+  let wrong = got ne expect
+  let is40 = ($c lt 2) + ($c gt 3)
+  if is40 gt 0
     echo dv40_mv = $&dv_mv
     let wrong40 = wrong40 + wrong
   else
@@ -394,6 +415,12 @@ foreach c 0 1 2 3
   if $c eq 3
     let move_m20 = move
   end
+  if $c eq 4
+    let move_m40_same = move
+  end
+  if $c eq 5
+    let move_p40_same = move
+  end
 end
 
 * margins: I1's input move towards the correct side, from the end of phase one to LAT opening
@@ -401,6 +428,8 @@ let margin_p40_mv = move_p40
 let margin_m40_mv = -move_m40
 let margin_p20_mv = move_p20
 let margin_m20_mv = -move_m20
+let margin_m40_same_mv = -move_m40_same
+let margin_p40_same_mv = move_p40_same
 
 echo wrong_write = $&wrong_write
 echo wrong_full = $&wrong_full
@@ -411,6 +440,8 @@ echo margin_p40_mv = $&margin_p40_mv
 echo margin_m40_mv = $&margin_m40_mv
 echo margin_p20_mv = $&margin_p20_mv
 echo margin_m20_mv = $&margin_m20_mv
+echo margin_m40_same_mv = $&margin_m40_same_mv
+echo margin_p40_same_mv = $&margin_p40_same_mv
 rusage time
 .endc
 .end

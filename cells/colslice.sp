@@ -8,7 +8,7 @@ XPCD DL DLB PRE PREB VDDP VSS precharge
 
 XMUX BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 DL DLB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDDP VSS colmux4
 XWD DIN WE WEB DL DLB VDDP VSS wdrv
-XSA DL DLB PHI1 PHI2 SAEN SAO VDDP VSS sense
+XSA DL DLB PRE PHI1 PHI2 SAEN SAO VDDP VSS sense
 XLA SAO LAT Q VDD VSS latch
 
 * estimated data-line wires, 20 um each at 0.1 fF/um

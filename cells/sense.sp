@@ -1,5 +1,5 @@
 * two-phase offset-cancelled sense amplifier
-.subckt sense DL DLB PHI1 PHI2 SAEN SAO VDDP VSS
+.subckt sense DL DLB PRE PHI1 PHI2 SAEN SAO VDDP VSS
 
 * auto-zero window: PHI1 and SAEN
 XZP1 zerob PHI1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -41,6 +41,25 @@ XDN1 phase2 nanda phase2n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 XDN2 phase2n nandb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.244 pd=1.15 ps=2.26
 XDIP phase2b phase2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDIN phase2b phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* hold reset
+* When PRE turns on after an access, M2's gate is pulled low for three inverter delays, so the next
+* phase one settles C1 from below, where M2 supplies the current. After a full-swing read of 1 the
+* drain had flown to VDDP, S1 then lifted the hold node, and M1's few microamps could not bring it
+* down within the next phase one at ss: a +40 mV read that followed read 0.
+XHR1P preb PRE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHR1N preb PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHR2P pre2 preb VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHR2N pre2 preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHR3P pre3 pre2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHR3N pre3 pre2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHR4P pre4 pre3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHR4N pre4 pre3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHRP1 resetn preb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.25 pd=3.94 ps=1.98
+XHRP2 reset pre4 resetn VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.487 pd=1.98 ps=3.94
+XHRN1 reset preb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHRN2 reset pre4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHR hold reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * first stage
 * The bitlines sit near 0.75 V at ss, -40 C, where M1 is in weak inversion. Its threshold cancels,
