@@ -317,8 +317,11 @@ foreach c 0 1 2 3
   if margin lt margin_full_mv
     let margin_full_mv = margin
   end
+  * Q's level goes into a vector first: an if that compares v(q)[k] with a bracketed
+  * expression fails to parse in ngspice 45, and is taken as false without an error.
   let k = floor((start + 19.5e-9)/dt + 0.5)
-  if (v(q)[k] gt half) ne (bit gt 0.5)
+  let q_high = v(q)[k] gt half
+  if q_high ne (bit gt 0.5)
     let wrong_full = wrong_full + 1
   end
 
