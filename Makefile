@@ -77,3 +77,66 @@ array64: all
 
 clean:
 	rm -rf build
+
+# Crossings: the shortest bench of each block at corners beyond the locked five, outside CI.
+# Each whole-macro run takes 2 to 10 minutes; CROSS_JOBS runs go at once.
+CROSS_CONFIG := benches/crossings/crossings.toml
+CROSS_CORNERS := ss_hv_cold ff_lv_hot ss_rc_low ff_rc_high fs_lv_cold
+CROSS_BENCHES := sense sleep writes access wakeup
+CROSS_LOGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES) phases,build/crossings/$(bench).$(corner).log)) \
+    build/crossings/skew.log
+CROSS_JOBS ?= 2
+
+.PHONY: crossings
+crossings: all
+	-$(MAKE) -k -j $(CROSS_JOBS) $(CROSS_LOGS)
+	@grep -h -E '^(row|sense|access|wakeup|sleep|writes|skew|phases) ' $(CROSS_LOGS)
+
+build/crossings/phases.%.log: build/budget/slice.sp benches/budget/phases.sp
+	@mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) phases --corner $* --at flip=0 -j 1 --out build/crossings/phases.$* > $@.part 2>&1; \
+	    status=$$?; mv $@.part $@; exit $$status
+
+# the kit's own skews at one supply and temperature
+build/crossings/skew.log: benches/crossings/skew.sp
+	@mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) skew --corner kit_tt,kit_sf,kit_fs -j 1 --out build/crossings/skew > $@
+
+# the log is kept when a row fails or a run gives no value, and names the run's folder
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	    --out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+
+# Sense amplifier offset budget, outside CI. The term decks run the sense bench's own slice and
+# stimulus, taken from its deck; rows 0 to 14 hold their data only through flip.
+BUDGET_CONFIG := benches/budget/budget.toml
+BUDGET_CORNERS := tt ss ff sf fs
+BUDGET_LOGS := $(addprefix build/budget/,$(addsuffix .log,$(BUDGET_CORNERS)))
+BUDGET_JOBS ?= 2
+SENSE_SAMPLES ?= build/signoff/pecsel/spec/sense
+
+.PHONY: budget
+budget: all
+	$(MAKE) -j $(BUDGET_JOBS) $(BUDGET_LOGS)
+	@cat $(BUDGET_LOGS)
+	@if [ -d $(SENSE_SAMPLES) ]; then tclsh benches/budget/offset.tcl $(SENSE_SAMPLES); \
+	    else echo "no mismatch runs in $(SENSE_SAMPLES): set SENSE_SAMPLES"; fi
+
+build/budget/slice.sp: benches/sense.sp
+	@mkdir -p $(@D)
+	sed -n '2,/^\.control/p' $< | sed -e '$$d' \
+	    -e '/^\.ic v(xc15_/b' -e '/^\.ic /{s/=0\( \|$$\)/=@\1/g; s/={vdd}/={vdd*(1-flip)}/g; s/=@/={vdd*flip}/g}' > $@
+
+# one corner: the nominal sense bench, the phase terms with the bench's data and its inverse in
+# rows 0 to 14, then the noise at the phase-one line level that the first phase run found
+build/budget/%.log: build/budget/slice.sp benches/budget/phases.sp benches/budget/noise.sp
+	signoff sim $(BUDGET_CONFIG) sense --corner $* -j 1 --out build/budget/sense.$* > build/budget/sense.$*.out
+	signoff sim $(BUDGET_CONFIG) phases --corner $* --at flip=0 -j 1 --out build/budget/phases.$*.0 > build/budget/phases.$*.0.out
+	signoff sim $(BUDGET_CONFIG) phases --corner $* --at flip=1 -j 1 --out build/budget/phases.$*.1 > build/budget/phases.$*.1.out
+	level=$$(sed -n 's/^dl_ph1_v = //p' build/budget/phases.$*.0/spec/phases/*/run.log | head -1); \
+	    test -n "$$level" && signoff sim $(BUDGET_CONFIG) noise --corner $* --at vline=$$level -j 1 \
+	    --out build/budget/noise.$* > build/budget/noise.$*.out
+	tclsh benches/budget/offset.tcl build/budget/sense.$*/spec/sense > build/budget/sense.$*.offset
+	cat build/budget/sense.$*.out build/budget/phases.$*.0.out build/budget/phases.$*.1.out \
+	    build/budget/noise.$*.out build/budget/sense.$*.offset | grep -v '^Not a sign-off' > $@

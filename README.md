@@ -76,6 +76,17 @@ It needs ngspice 45, Icarus Verilog, Yosys, tclsh with tcllib, the SKY130 kit un
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
+Two longer runs stay outside CI. The sense amplifier's offset budget runs its term and noise
+decks at the five corners, and summarises a folder of 40-sample sense runs when one is given
+(`doc/sense_budget.rst`, about 15 minutes at two runs at once):
+
+    make budget SENSE_SAMPLES=build/signoff/pecsel/spec/sense
+
+The crossings run the shortest bench of every block at corners beyond the locked five
+(`doc/crossings.rst`, about 30 minutes at two runs at once):
+
+    make crossings
+
 ## Ports
 
 | Port | Dir | Description |
@@ -149,4 +160,4 @@ once, so it can exceed the 45 minutes that were planned. The design notes give t
 | `benches/` | ngspice decks, the stimulus writer and the waveform measurements |
 | `tests/` | tests of the measurement and stimulus code, and the sequencer's testbench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the sense amplifier's offset budget and the crossings |
