@@ -217,3 +217,36 @@ Attempts, each on the sense bench at ss (the figures name the run):
 The sense bench missed the case of attempt 5 because each full-swing read followed a write of the
 same data. Each full-swing read now follows a write of the opposite data to the next column, so the
 data lines start from the worst level that a write leaves.
+
+A small-signal read after a full-swing read of the same data
+------------------------------------------------------------
+
+*Failed:* the offset budget's runs found that a +40 mV read that follows a full-swing read of 1
+reads 0 at ss with nominal devices. The sense bench had tested each small-signal read only after a
+full-swing read of the opposite data. With the changes above, a copy of the sense bench with the
+injected lines swapped read +40 mV as 0 in all three samples at ss (I1's move -67 to -73 mV).
+
+*Cause:* in a read of 1, DLB and then M1's gate fall in phase two, M1 turns off and the drain
+rises to about 1.6 V. When PHI1 returns, S1 joins the drain to the hold node, which lifts C1 and
+turns M2 almost off. M1's few microamps at ss then bring the hold node down only slowly, and it was
+still falling by about 20 mV/ns when the next phase one ended, so M2 held too little current and
+the drain fell in phase two.
+
+*Fix:* a hold reset. When PRE turns on, a minimum nfet pulls the hold node low for three inverter
+delays, so every phase one settles C1 from below, where M2 supplies the current. The sense amplifier
+takes PRE as a port for it. The sense bench gained two blocks, a -40 mV read after a full-swing read
+of 0 and a +40 mV read after a full-swing read of 1.
+
+*Still open:* in 40 samples at ss (``signoff sim signoff/pecsel.toml sense --corner ss --samples
+40`` at commit 1e27d5a), 3 samples read +40 mV after a read of 1 wrongly (I1's move -7.0, -10.7
+and -17.3 mV in samples 10, 33 and 5, mean 23.9 mV with a spread of 14.9 mV). Before the +40 mV
+step the lines of those samples already stand about 20 mV apart the wrong way (sample 5: DL
+0.778 V, DLB 0.799 V), because M1's gate, left near 0.6 V by the read of 1, shares its charge with
+DL when S2 closes for the restore. Attempts on this case:
+
+#. The hold reset above: the three samples checked without it had all read it wrongly, and 37 of 40 read it now.
+#. A 6 um data-line equaliser in place of 1 um, on samples 5, 10 and 33 of that run: their moves
+   went to -18.3, -19.3 and -19.4 mV, so the equaliser is not what limits.
+
+The same run put the worst full-swing margin at a mean of 87 mV and a spread of 23.5 mV, 3.7
+sigma against the 4.5 aimed at. Both stand in ``signoff/pending``.

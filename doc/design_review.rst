@@ -224,16 +224,19 @@ measured facts.
        closes, the charge it shares takes DLB to 0.745 V, and the gate's step kicks the drain up.
        1 of 40 samples latched the wrong bit.
      - fatal
-     - S2 and S3 are pMOS only, so M1's gate waits near 0.5 V instead of 0 V. A dummy of S3 takes
-       back the injection that the missing nMOS halves no longer cancel. The design notes keep
-       the attempts.
+     - S2 and S3 are pMOS only, so M1's gate waits near 0.5 V instead of 0 V, and M1 is at its
+       minimum length. A dummy of S3 takes back the injection that the missing nMOS halves no
+       longer cancel. The design notes keep the attempts. The margin stays at 3.7 sigma at ss, in
+       ``signoff/pending``.
      - ``sense`` rows ``sense_full``, ``sense_full_margin`` and ``sense_full_margin_mean``
    * - F3
      - The sense bench's first reads started from the operating point (1.04 V at ss), not from
        the 0.8 V that back-to-back accesses leave.
      - serious
-     - Every measured read in ``sense`` follows a write or a read on the same lines, and SEL is
-       released for each restore step as in the macro.
+     - Every measured read in ``sense`` follows another access on the same lines, and SEL is
+       released for each restore step as in the macro. Each full-swing read follows a write of the
+       opposite data, and the +-40 mV reads follow full-swing reads of both the opposite and the
+       same data.
      - ``sense``
    * - F4
      - A count of wrong reads over 40 samples passes four times in five at 2.5 sigma.
@@ -262,6 +265,15 @@ measured facts.
      - Estimated loads on M1's gate (1 fF), the drain (1.5 fF) and the hold node (0.5 fF) are in
        ``sense`` until the slice is drawn. Figures from labelled nets come with the layout.
      - ``sense`` (*later* on the extracted slice)
+   * - F9
+     - Found by the offset budget's runs: a +40 mV read after a full-swing read of 1 at ss. The
+       read of 1 leaves the drain near VDDP, S1 then lifts C1, and M2 is still settling from
+       above when phase one ends.
+     - fatal
+     - A hold reset pulls M2's gate low when PRE turns on, so C1 settles from below. The nominal
+       die reads the case, and 3 of 40 samples at ss still do not, which stands in
+       ``signoff/pending`` with the attempts in the design notes.
+     - ``sense`` blocks 4 and 5, row ``sense_40mv``
    * - F8
      - Six of the 6.93 ns of access are clock periods, so the model's 10% row checks little.
      - serious
