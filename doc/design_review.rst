@@ -265,20 +265,20 @@ measured facts.
      - Estimated loads on M1's gate (1 fF), the drain (1.5 fF) and the hold node (0.5 fF) are in
        ``sense`` until the slice is drawn. Figures from labelled nets come with the layout.
      - ``sense`` (*later* on the extracted slice)
-   * - F9
-     - Found by the offset budget's runs: a +40 mV read after a full-swing read of 1 at ss. The
-       read of 1 leaves the drain near VDDP, S1 then lifts C1, and M2 is still settling from
-       above when phase one ends.
-     - fatal
-     - A hold reset pulls M2's gate low when PRE turns on, so C1 settles from below. The nominal
-       die reads the case, and 3 of 40 samples at ss still do not, which stands in
-       ``signoff/pending`` with the attempts in the design notes.
-     - ``sense`` blocks 4 and 5, row ``sense_40mv``
    * - F8
      - Six of the 6.93 ns of access are clock periods, so the model's 10% row checks little.
      - serious
      - Rows on the LAT-to-Q error and each step's slack come with the model.
      - model bench (*later*)
+   * - F9
+     - Found by the offset budget's runs: a +40 mV read after a full-swing read of 1 at ss. The
+       read of 1 leaves the drain near VDDP, S1 then lifts C1, and M2 is still settling from
+       above when phase one ends.
+     - fatal
+     - A hold reset pulls M2's gate low when PRE turns on, so C1 settles from below. 37 of 40
+       samples at ss read the case and 3 still do not, which stands in
+       ``signoff/pending`` with the attempts in the design notes.
+     - ``sense`` blocks 4 and 5, row ``sense_40mv``
 
 Review of the changed sense amplifier
 -------------------------------------
