@@ -215,9 +215,10 @@ XQL Q 0 0 VDD VDD QL sky130_fd_sc_hd__buf_2
 
 * Injection: each line has a 1 um MIM capacitor driven from its own source, so both lines of a pair
 * are loaded alike. In the measured pass one line steps down in each small-signal read: BLB0 (+40
-* mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV), then BL0 (-40 mV) and BLB1 (+40 mV). The calibration pass steps
-* BLB0 and BL1 at the same times, to find how far a line moves per volt of its step. Blocks 2 and 3
-* leave their lines as blocks 0 and 1 do, so the same figures serve them.
+* mV), BL1 (-40 mV), BLB2 (+20 mV), BL3 (-20 mV), then BL0 (-40 mV) and BLB1 (+40 mV). The
+* calibration pass steps BLB0 and BL1, then BL0 and BLB1, to find how far each line moves per volt
+* of its step. Blocks 2
+* and 3 leave their lines as blocks 0 and 1 do, so the same figures serve them.
 VIBL0 IBL0 0 PWL(0 0 38n 0 38.1n 0)
 XCIBL0 BL0 IBL0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 VIBLB0 IBLB0 0 PWL(0 0 38n 0 38.1n 0)
@@ -260,35 +261,50 @@ save v(vdd) v(q) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(x
 save v(xc15_0.q) v(xc15_1.q) v(xc15_2.q) v(xc15_3.q)
 save @m.xs.xsa.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xm2.msky130_fd_pr__pfet_01v8[gm]
 
-* calibration pass: BLB0 and BL1 step by 0.4 V in the small-signal reads of blocks 0 and 1
+* Calibration pass: in the small-signal reads of blocks 0 and 1, BLB0 and BL1 step by 0.4 V at
+* the times of the measured pass, then BL0 and BLB1, the lines that blocks 4 and 5 step, 1.1 ns
+* later. Each move is taken 0.55 ns after its step, as in the measured pass, so that the lines'
+* own drift after a full-swing read counts as little as it can.
 let cal = 0.4
 alter @viblb0[pwl] = [ 0 0 38.0e-9 0 38.1e-9 -0.4 ]
+alter @vibl0[pwl] = [ 0 0 39.1e-9 0 39.2e-9 -0.4 ]
 alter @vibl1[pwl] = [ 0 0 72.0e-9 0 72.1e-9 -0.4 ]
-tran 50p 73.2n 0 1n
+alter @viblb1[pwl] = [ 0 0 73.1e-9 0 73.2e-9 -0.4 ]
+tran 50p 74.3n 0 1n
 linearize v(bl0) v(blb0) v(bl1) v(blb1)
 let dt = 50e-12
 let k = floor((37.95e-9)/dt + 0.5)
 let diff_a = v(bl0)[k] - v(blb0)[k]
-let k = floor((39.00e-9)/dt + 0.5)
+let k = floor((38.55e-9)/dt + 0.5)
 let diff_b = v(bl0)[k] - v(blb0)[k]
+let k = floor((39.65e-9)/dt + 0.5)
+let diff_c = v(bl0)[k] - v(blb0)[k]
 let per_volt_blb = abs(diff_b - diff_a)/cal
+let per_volt_bl0 = abs(diff_c - diff_b)/cal
 let k = floor((71.95e-9)/dt + 0.5)
 let diff_a = v(bl1)[k] - v(blb1)[k]
-let k = floor((73.00e-9)/dt + 0.5)
+let k = floor((72.55e-9)/dt + 0.5)
 let diff_b = v(bl1)[k] - v(blb1)[k]
+let k = floor((73.65e-9)/dt + 0.5)
+let diff_c = v(bl1)[k] - v(blb1)[k]
 let per_volt_bl = abs(diff_b - diff_a)/cal
+let per_volt_blb1 = abs(diff_c - diff_b)/cal
 
 * measured pass
 let step_blb0 = -0.042/per_volt_blb
 let step_bl1 = -0.042/per_volt_bl
 let step_blb2 = -0.021/per_volt_blb
 let step_bl3 = -0.021/per_volt_bl
+* Blocks 4 and 5 aim at 43 mV: after a full-swing read of the same data their lines still drift
+* in phase one, which took up to 11% off block 5's step at ss against the calibration.
+let step_bl0 = -0.043/per_volt_bl0
+let step_blb1 = -0.043/per_volt_blb1
 alter @viblb0[pwl] = [ 0 0 38.0e-9 0 38.1e-9 $&step_blb0 ]
 alter @vibl1[pwl] = [ 0 0 72.0e-9 0 72.1e-9 $&step_bl1 ]
 alter @viblb2[pwl] = [ 0 0 106.0e-9 0 106.1e-9 $&step_blb2 ]
 alter @vibl3[pwl] = [ 0 0 140.0e-9 0 140.1e-9 $&step_bl3 ]
-alter @vibl0[pwl] = [ 0 0 174.0e-9 0 174.1e-9 $&step_bl1 ]
-alter @viblb1[pwl] = [ 0 0 208.0e-9 0 208.1e-9 $&step_blb0 ]
+alter @vibl0[pwl] = [ 0 0 174.0e-9 0 174.1e-9 $&step_bl0 ]
+alter @viblb1[pwl] = [ 0 0 208.0e-9 0 208.1e-9 $&step_blb1 ]
 tran 50p 218n 0 1n
 * one sample every 50 ps, so a time maps to an index
 linearize
@@ -370,7 +386,7 @@ foreach c 0 1 2 3 4 5
   * small-signal read: the differential applied, and I1's move
   let k = floor((start + 23.95e-9)/dt + 0.5)
   let diff_a = v(bl{$col})[k] - v(blb{$col})[k]
-  let k = floor((start + 25.0e-9)/dt + 0.5)
+  let k = floor((start + 24.55e-9)/dt + 0.5)
   let diff_b = v(bl{$col})[k] - v(blb{$col})[k]
   let dv_mv = 1e3*abs(diff_b - diff_a)
   let k = floor((start + 26.25e-9)/dt + 0.5)

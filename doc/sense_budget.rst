@@ -1,6 +1,16 @@
 Sense amplifier offset budget
 =============================
 
+.. note::
+
+   The figures on this page were measured on the sense amplifier of commit d593f71, which lifted
+   M1's gate with a follower between S2 and S3, used CMOS switches for S2 and S3, M1 at 2/0.2 and
+   no hold reset. The amplifier now has pMOS-only S2 and S3 with a dummy on S3, M1 at 2/0.15 and a
+   hold reset when PRE turns on, and the sense bench has six blocks. The term and noise decks
+   (``make budget``) follow the older bench and were not run again on the current circuit, so the
+   terms below describe the earlier design. The residual offset of the current circuit over 40
+   samples at each corner is in the last section, from the sign-off run named there.
+
 The sense amplifier reads BL in phase one and BLB in phase two through the same input device M1
 against the same load M2, so the threshold mismatch of the pair cancels. In phase one S2 puts DL on
 M1's gate and S1 closes M2's diode, so C1 holds the gate voltage at which M2 carries M1's current.
