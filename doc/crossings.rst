@@ -1,6 +1,16 @@
 Crossings
 =========
 
+.. note::
+
+   The runs on this page were made on the sense amplifier of commit d593f71 (a gate lift between
+   S2 and S3, CMOS S2 and S3, M1 at 2/0.2, no hold reset). ``make crossings`` was not run again on
+   the current circuit. A run of the same configuration on an intermediate circuit (pMOS-only S2
+   and S3, M1 at 2/0.2) read one bit of ``writes`` wrongly at fs_lv_cold and at ss_rc_low, a read
+   of 0 just after a write of 1. With M1 at 2/0.15, copies of those two ``writes`` decks read every
+   bit, still without the hold reset. Every other bench of that intermediate run held its rows at
+   every crossing. The design notes keep the case.
+
 The locked corners tie process, supply and temperature together: slow devices are run at 1.62 V
 and -40 C, fast devices at 1.98 V and 85 C. The specification's ranges allow the other pairings
 too, so before the corners count as closed we run the shortest bench of every block once at the

@@ -315,7 +315,7 @@ answers Q1 and Q2.
        writes. If it is high, the amplifiers' standing current would exceed the read-current row.
      - none
      - SAEN stands high whenever the macro is awake (N1), so the bridge never forms, and
-       ``read50`` measured 154 uA at tt against 200 uA.
+       ``read50`` measured 170 uA at tt against 200 uA in the clean-clone run of commit bf5834c.
      - ``read50``, ``writes``
    * - Q4
      - I1's input move at LAT opening does not predict the latched bit exactly, because the

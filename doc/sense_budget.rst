@@ -378,3 +378,64 @@ The sense testbench runs with the trapezoidal method and a 1 ns step limit, as r
 nominal offset was -6.5 mV that way (run S), -11.5 mV with gear, and -8.2 and -9.9 mV with a 50 ps
 limit under gear and under the trapezoidal method with reltol 1e-4 (copies of run S's deck). Its
 margins therefore carry an error of a few millivolts, which the means of run M share.
+
+The current circuit over mismatch
+---------------------------------
+
+These figures come from the clean-clone sign-off run of commit bf5834c (``bash .ci/run``, the
+sense bench at all five corners with 40 samples each), on the current circuit. The margins are
+I1's input move towards the correct side when LAT opens, in mV at I1's input. The offset is the
+input-referred residual offset from the +40 and -40 mV reads after a read of the opposite data
+(``tclsh benches/budget/offset.tcl build/signoff/pecsel/spec/sense``), positive towards 0. At ss
+the -40 mV read drives I1 far into its non-linear range, so that offset is an estimate only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mean / sigma)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - worst full-swing margin
+     - 557 / 3.3
+     - 87 / 23.5
+     - 664 / 6.1
+     - 311 / 10.0
+     - 660 / 4.0
+   * - +40 mV margin, after a read of 0
+     - 90.7 / 9.8
+     - 40.9 / 14.0
+     - 86.2 / 7.0
+     - 100.0 / 18.8
+     - 72.4 / 7.6
+   * - -40 mV margin, after a read of 1
+     - 75.6 / 9.5
+     - 65.9 / 11.9
+     - 35.4 / 7.1
+     - 83.4 / 15.5
+     - 75.3 / 7.8
+   * - residual offset, mV
+     - -3.7 / 4.4
+     - 10.4 / 8.7
+     - -17.5 / 4.4
+     - -3.6 / 7.0
+     - 0.9 / 3.9
+   * - wrong +-40 mV decisions, of 40 samples
+     - 0
+     - 3
+     - 0
+     - 0
+     - 0
+   * - wrong +-20 mV decisions (stretch), of 40 samples
+     - 0
+     - 2
+     - 31
+     - 1
+     - 1
+
+The three wrong +-40 mV decisions at ss are +40 mV reads after a full-swing read of 1 (Design
+notes, A small-signal read after a full-swing read of the same data). At ff the residual offset of
+-17.5 mV leans towards 1, which leaves the -20 mV read too little and the -40 mV margin at 5.0
+sigma. No term of the earlier budget above was measured again on this circuit.

@@ -8,9 +8,11 @@ samples BL in phase one against a diode-connected load held on a MIM capacitor, 
 against that held load in phase two, so its own threshold mismatch cancels. The cells stay on VDD
 at all times, and a pMOS header gates the periphery supply VDDP in sleep.
 
-This is the first cut. Every block is transistors of the kit, and the whole macro writes and reads
-back all 64 words at typical. Nothing is drawn yet, and the figures below come from the schematic
-with estimated wire loads.
+Every block is transistors of the kit, and the whole macro writes and reads back all 64 words at
+typical and 16 words at every corner. Nothing is drawn yet, and the figures below come from the
+schematic with estimated wire loads. The sense amplifier's switches S2 and S3 are pMOS only, so
+M1's gate never falls much below 0.5 V after a full-swing read, and a hold reset pulls M2's gate
+low whenever PRE turns on, so C1 always settles from below in phase one.
 
 ```
    VDD ──────────┬───────────────────────────────────┬──── cells, output latches, wordline clamps
@@ -32,37 +34,46 @@ with estimated wire loads.
 
 ## Results
 
-Figures from `make check` (`signoff run -j 7 signoff/pecsel.toml`) on a clean clone, on the
-schematic, last run of 2026-12-24 at commit 61061d5, which ended in SIGNOFF OPEN after 50 minutes on
-8 cores. Every figure is from transistors of the
-kit, with the sequencer as its synthesised kit-cell netlist, except array64, where the same RTL
-runs in Icarus through d_cosim.
+Figures from `make check` on a clean clone with an empty HOME (`bash .ci/run`, which ran
+`signoff run -j 7 signoff/pecsel.toml`), on the schematic, at commit bf5834c, which ended in SIGNOFF
+OPEN after 26 minutes on 8 cores. Every figure is from transistors of the kit, with the
+sequencer as its synthesised kit-cell netlist, except array64 and rows16, where the same RTL runs in
+Icarus through d_cosim.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
 | 64 words, checkerboard and inverse | 0 wrong bits | 0 | array64, tt |
 | 16 words, one per row | 0 wrong bits | 0 at every corner | rows16, all five |
 | Read access | at most 8 ns | 6.93 ns at -40 C, 6.83 ns at 85 C | access, ss at 1.62 V |
-| +-40 mV sensed | 0 wrong | 0 in 200 samples | sense, all five, 40 samples each |
-| 40 mV stimulus | 40 to 44 mV | 41.36 to 42.28 mV | sense |
-| Wake-up | at most 15 ns | 10.90 ns worst (ss) | wakeup, all five |
+| +-40 mV sensed | 0 wrong | missed: 3 of 40 samples wrong at ss, each a +40 mV read after a full-swing read of 1; 0 at the other corners | sense, all five, 40 samples each |
+| 40 mV stimulus | 40 to 44 mV | missed at ss: 38.5 to 43.4 mV, 8 of 160 steps at ss under 40 mV, all in the block after a read of 1 | sense |
+| Wake-up | at most 15 ns | 10.91 ns worst (ss) | wakeup, all five |
 | Retention sleep current | at most 3 uA | 0.31 uA | sleep, ff |
-| Read current at 50 MHz | at most 200 uA | 154 uA | read50, tt |
+| Read current at 50 MHz | at most 200 uA | 170 uA | read50, tt |
 | Model access against transistors | within 10% | not built yet | |
 | Sequencer bench, reset, slack, routing | 0 failures, no unknowns, no negative slack | not sign-off benches yet | |
-| +-20 mV sensed (stretch) | 0 wrong | missed, 9 of 40 samples wrong at sf | sense |
+| +-20 mV sensed (stretch) | 0 wrong | missed: wrong in 31 of 40 samples at ff, 2 at ss, 1 at sf and 1 at fs | sense |
 | Sleep current (stretch) | at most 1.5 uA | 0.31 uA | sleep, ff |
 | Q changes only while LAT is high (own) | 0 | 0 | rows16, all five |
 | Cells kept through wake-up by PD and reset (own) | 0 lost | 0 | wakeup, all five |
 | Read after a wake-up by reset (own) | 0 wrong bits | 0 | wakeup, all five |
 | Cells kept through a reset during a read (own) | 0 lost | 0 | resetread, ss and ff |
+| Reads after back-to-back writes (own) | 0 wrong bits | 0 at every corner | writes, all five |
+| Cells kept through back-to-back writes (own) | 0 changed | 0 at every corner | writes, all five |
+| Unselected wordline peak (own) | at most 200 mV | 8.6 mV worst (fs) | writes, all five |
+| Writes with mismatch (own) | 0 unflipped | 0 in 200 samples | sense, all five |
+| Full-swing reads with mismatch (own) | 0 wrong | 0 in 200 samples | sense, all five |
+| Full-swing margin, mean over spread (own) | at least 4.5 | missed at ss: 3.7 (mean 87 mV, spread 23.5 mV); 31 to 168 elsewhere | sense, all five |
+| +-40 mV margins, mean over spread (own, stretch) | at least 4.5 | missed at ss for +40 mV: 2.9; 5.0 to 12.3 elsewhere | sense, all five |
 
-Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The margins are I1's input move towards the correct side when LAT opens, per read and sample.
+Their mean and spread at each corner are in the offset budget's last section. Rows not met, and
+parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
 The main job writes and reads the checkerboard and its inverse over all 64 words at typical, and
-prints its figures (about 17 minutes on two cores):
+prints its figures (about 19 minutes on two cores):
 
     make array64
 
@@ -86,6 +97,9 @@ The crossings run the shortest bench of every block at corners beyond the locked
 (`doc/crossings.rst`, about 30 minutes at two runs at once):
 
     make crossings
+
+Both were last run on an earlier sense amplifier, as their pages say, and the budget's term decks
+still follow that amplifier's bench.
 
 ## Ports
 
@@ -132,25 +146,23 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 
 ## Benches
 
-| Bench | What it does | Corners | Run time at one corner (runs of 2026-12-24) |
-|---|---|---|---|
-| array64 | checkerboard and inverse over all 64 words as two runs at once: the checkerboard from reset, and the inverse from a preloaded checkerboard; sequencer RTL in Icarus | tt | 17 min and 33 CPU minutes at tt alone |
-| rows16 | 16 words, one per row, column = row mod 4, sequencer RTL in Icarus; prints the peak of the unselected wordlines and any change of Q while LAT is low | all five | 8.5 min at tt alone, 8.4 min at sf alone |
-| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 3 min at ss, -40 C |
-| sense | one slice with its 64 cells, +-40 and +-20 mV after a full-swing read of the inverse data, 40 mismatch samples | all five | 25 s a sample at tt |
-| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 3.1 min at tt, 3.3 min at ss |
-| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 40 s at ff |
-| read50 | reads of opposite words every 20 ns, VDD current | tt | 3.8 min at tt |
-| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 5 min at ff, in the whole run |
-| writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 2.4 min at sf, two runs at once |
+| Bench | What it does | Corners | Limit | Longest run | CPU minutes |
+|---|---|---|---|---|---|
+| array64 | checkerboard and inverse over all 64 words as two ngspice runs at once: the checkerboard from reset, and the inverse from a preloaded checkerboard; sequencer RTL in Icarus | tt | 60 min | 18.9 min | 37.9 |
+| rows16 | 16 words, one per row, column = row mod 4, sequencer RTL in Icarus; prints the peak of the unselected wordlines and any change of Q while LAT is low | all five | 60 min | 9.9 min | 48.0 |
+| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 10 min | 3.1 min | 5.7 |
+| sense | one slice with its 64 cells, 40 mismatch samples. After a first write, six blocks of a write of the next column, a full-swing read of the opposite data and a small-signal read: +40, -40, +20 and -20 mV after a read of the opposite data, then -40 and +40 mV after a read of the same data. A calibration pass of the first two blocks sets the steps | all five | 10 min a run | 0.5 min | 67.5 |
+| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 10 min | 4.6 min | 16.7 |
+| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 10 min | 0.6 min | 0.6 |
+| read50 | reads of opposite words every 20 ns, VDD current | tt | 10 min | 3.4 min | 3.4 |
+| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 10 min | 1.4 min | 2.7 |
+| writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each, with the kit-cell sequencer; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 10 min | 2.5 min | 11.5 |
+| all | | | 45 min planned | 26 min wall | 194 |
 
-The whole-macro benches are long because every simulated nanosecond of the macro costs about
-0.7 s of CPU with the sequencer in Icarus, and about twice that with its kit-cell netlist. The
-patterns are fixed, so array64 simulates its 2.8 us as two halves of 1.43 us that run at once,
-and rows16 simulates 0.7 us. The other whole-macro benches keep the kit-cell sequencer, because
-their figures depend on its timing or its current. The whole sign-off run took 41 and 50 minutes
-in two clean-clone runs on 8 cores with seven runs at once, so it can exceed the 45 minutes that
-were planned. The design notes give the measurements.
+Run times are from the clean-clone run named under Results, seven ngspice runs at once on 8 cores
+(array64 counts two). CPU minutes are the summed wall time of each bench's runs, which are single-
+threaded. Every bench stays under half of its limit. On a 2-core machine the whole check would take
+about 110 minutes of its 120.
 
 ## Files
 
