@@ -183,7 +183,8 @@ The drain came back below its phase-one level 1.7 ns after S3 closed, after LAT 
 offset cancellation does not act in this read, because M2 holds a current that no longer depends
 on M1.
 
-*Fix:* S2 and S3 are pMOS only (pfet_01v8_lvt, 0.84/0.35), and M1 is 2/0.15. A pMOS pass device stops pulling M1's
+*Fix:* S2 and S3 are pMOS only (pfet_01v8_lvt, 0.84/0.35), and M1 is 2/0.15. A pMOS pass device
+stops pulling M1's
 gate down about a threshold above 0 V, so after a read of 0 the gate waits near 0.5 V instead of
 0 V. The drop on DLB and the kick on the drain shrink by about two thirds, and the worst
 full-swing margin at ss (I1's input move at LAT opening) rose from 16 to 127 mV on the nominal

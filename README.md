@@ -150,12 +150,12 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 |---|---|---|---|---|---|
 | array64 | checkerboard and inverse over all 64 words as two ngspice runs at once: the checkerboard from reset, and the inverse from a preloaded checkerboard; sequencer RTL in Icarus | tt | 60 min | 18.9 min | 37.9 |
 | rows16 | 16 words, one per row, column = row mod 4, sequencer RTL in Icarus; prints the peak of the unselected wordlines and any change of Q while LAT is low | all five | 60 min | 9.9 min | 48.0 |
-| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 10 min | 3.1 min | 5.7 |
-| sense | one slice with its 64 cells, 40 mismatch samples. After a first write, six blocks of a write of the next column, a full-swing read of the opposite data and a small-signal read: +40, -40, +20 and -20 mV after a read of the opposite data, then -40 and +40 mV after a read of the same data. A calibration pass of the first two blocks sets the steps | all five | 10 min a run | 0.5 min | 67.5 |
-| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 10 min | 4.6 min | 16.7 |
-| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 10 min | 0.6 min | 0.6 |
-| read50 | reads of opposite words every 20 ns, VDD current | tt | 10 min | 3.4 min | 3.4 |
-| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 10 min | 1.4 min | 2.7 |
+| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 30 min (default) | 3.1 min | 5.7 |
+| sense | one slice with its 64 cells, 40 mismatch samples. After a first write, six blocks of a write of the next column, a full-swing read of the opposite data and a small-signal read: +40, -40, +20 and -20 mV after a read of the opposite data, then -40 and +40 mV after a read of the same data. A calibration pass of the first two blocks sets the steps | all five | 30 min (default) | 0.5 min | 67.5 |
+| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 30 min (default) | 4.6 min | 16.7 |
+| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 30 min (default) | 0.6 min | 0.6 |
+| read50 | reads of opposite words every 20 ns, VDD current | tt | 30 min (default) | 3.4 min | 3.4 |
+| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 30 min (default) | 1.4 min | 2.7 |
 | writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each, with the kit-cell sequencer; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 10 min | 2.5 min | 11.5 |
 | all | | | 45 min planned | 26 min wall | 194 |
 
