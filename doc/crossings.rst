@@ -248,8 +248,8 @@ opening.
 What held
 ---------
 
-Every row of the specification and of the project in the crossings configuration held at every
-crossing: the slice's writes and full-swing reads, the +-40 mV reads and their steps, the
+On the schematic slice, every row of the specification and of the project in the crossings
+configuration held at every crossing: the slice's writes and full-swing reads, the +-40 mV reads and their steps, the
 back-to-back writes, read access, wake-up, the cells through wake-up and the sleep current. The
 +-20 mV stretch row held too. Every run gave all of its figures, and no run log holds an ngspice
 warning or error.
@@ -271,11 +271,12 @@ a 40 mV margin by at most 2.8 mV at any crossing.
 What did not hold
 -----------------
 
-No row was missed at any crossing. The following were not run:
+On the schematic slice, no row was missed at any crossing. The following were not run:
 
 * Mismatch samples. The crossings run the nominal devices only.
 * A fast nfet with a slow pfet at 1.98 V and 85 C (the kit's sf, hot).
-* An extracted slice. It is not drawn yet, so every figure is from the schematic.
+* The drawn slice. With it, full-swing reads fail at ss_rc_low and fs_lv_cold, as at the ss
+  corner (``signoff/pending``); its other rows were not run at the crossings.
 
 Run times
 ---------

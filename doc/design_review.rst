@@ -406,8 +406,9 @@ budget's.
        the four amplifiers draw about 116 uA at tt (29 uA each) between accesses too, and leave
        little room under the read-current row.
      - serious
-     - *Open.* ``read50`` measured 185.3 uA against 200 uA. It is measured again on the extracted
-       slice; SAEN raised only by CE is the fallback if the margin goes.
+     - *Open.* ``read50`` measured 185.3 uA against 200 uA with the schematic slice. With the drawn
+       slice the read current at tt fails (``signoff/pending``). SAEN raised only by CE is the
+       fallback.
      - ``read50``
    * - G6
      - The wake-up bench read a word of all ones into a latch that held zeros, so a full-swing

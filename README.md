@@ -55,7 +55,7 @@ RTL runs in Icarus through d_cosim.
 | 40 mV stimulus | 40 to 44 mV | 41.31 to 42.67 mV | sense |
 | Wake-up | at most 15 ns | 10.93 ns worst (ss) | wakeup, all five |
 | Retention sleep current | at most 3 uA | 0.31 uA | sleep, ff |
-| Read current at 50 MHz | at most 200 uA | 185.3 uA | read50, tt |
+| Read current at 50 MHz | at most 200 uA | 185.3 uA with the schematic slice; fails with the drawn slice | read50, tt |
 | Model access against transistors | within 10% | not built yet | |
 | Sequencer bench, reset, slack, routing | 0 failures, no unknowns, no negative slack | not sign-off benches yet | |
 | +-20 mV sensed (stretch) | 0 wrong | missed: wrong in 9 of 40 samples at ff and 10 at sf, all -20 mV reads; 0 at tt, ss and fs | sense |
