@@ -249,10 +249,10 @@ What held
 ---------
 
 On the schematic slice, every row of the specification and of the project in the crossings
-configuration held at every crossing: the slice's writes and full-swing reads, the +-40 mV reads and their steps, the
-back-to-back writes, read access, wake-up, the cells through wake-up and the sleep current. The
-+-20 mV stretch row held too. Every run gave all of its figures, and no run log holds an ngspice
-warning or error.
+configuration held at every crossing: the slice's writes and full-swing reads, the +-40 mV reads and
+their steps, the back-to-back writes, read access, wake-up, the cells through wake-up and the sleep
+current. The +-20 mV stretch row held too. Every run gave all of its figures, and no run log holds
+an ngspice warning or error.
 
 The slowest access is 6.93 ns and the slowest wake-up 10.91 ns, both at ss_rc_low. The highest
 sleep current is 0.31 uA at ff_rc_high, which is also under the 1.5 uA stretch figure. The
