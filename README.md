@@ -39,12 +39,13 @@ device, for current in phase two at the slow, cold corner.
 
 ## Results
 
-Figures from `make check` on a clean clone of commit 33ebb94 with an empty HOME (`bash .ci/run`,
+Figures from `make check` on a clean clone of commit 02ff600 with an empty HOME (`bash .ci/run`,
 which ran `signoff run -j 7` on `signoff/colslice.toml` and `signoff/pecsel.toml`). Both ended in
-SIGNOFF OPEN, after 30 minutes on 8 cores. The macro's rows are on the schematic with estimated wire
-loads; the slice's own rows, at the end of the table, are on the extracted slice. Every figure is from transistors of the kit,
-with the sequencer as its synthesised kit-cell netlist, except array64 and rows16, where the same
-RTL runs in Icarus through d_cosim.
+SIGNOFF OPEN, after 47 minutes on 8 cores, with the same figures as the run of commit 33ebb94, whose
+circuit it shares. The macro's rows are on the schematic with estimated wire loads; the slice's own
+rows, at the end of the table, are on the extracted slice. Every figure is from transistors of the
+kit, with the sequencer as its synthesised kit-cell netlist, except array64 and rows16, where the
+same RTL runs in Icarus through d_cosim.
 
 | Row | Limit | Figure | Bench, corners |
 |---|---|---|---|
@@ -176,25 +177,27 @@ the sleep state, the clamps open one edge later, and a held request starts at th
 
 | Bench | What it does | Corners | Limit | Longest run | CPU minutes |
 |---|---|---|---|---|---|
-| array64 | checkerboard and inverse over all 64 words as two ngspice runs at once: the checkerboard from reset, and the inverse from a preloaded checkerboard; sequencer RTL in Icarus | tt | 60 min | 23.2 min | 46.0 |
-| rows16 | 16 words, one per row, column = row mod 4, sequencer RTL in Icarus; prints the peak of the unselected wordlines and any change of Q while LAT is low | all five | 60 min | 12.9 min | 62.0 |
-| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 30 min (default) | 3.5 min | 6.7 |
-| sense | one slice with its 64 cells, 40 mismatch samples. After a first write, six blocks of a write of the next column, a full-swing read of the opposite data and a small-signal read: +40, -40, +20 and -20 mV after a read of the opposite data, then -40 and +40 mV after a read of the same data. A calibration pass of the first two blocks sets the steps | all five | 30 min (default) | 0.6 min | 76.7 |
-| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 30 min (default) | 4.2 min | 15.2 |
-| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 30 min (default) | 0.6 min | 0.6 |
-| read50 | reads of opposite words every 20 ns, VDD current | tt | 30 min (default) | 3.0 min | 3.0 |
-| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 30 min (default) | 1.3 min | 2.5 |
-| writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each, with the kit-cell sequencer; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 10 min | 2.6 min | 11.6 |
-| colslice: drc, lvs, pex, fault | the drawn slice in both DRC decks, LVS, extraction, and the planted layout fault | | | 0.3 min | 0.3 |
-| colslice: sense | the sense bench on the extracted slice, nominal devices | tt, ss, ff | 30 min (default) | 0.5 min | 1.5 |
-| all | | | 45 min planned | 30 min wall | 226 |
+| array64 | checkerboard and inverse over all 64 words as two ngspice runs at once: the checkerboard from reset, and the inverse from a preloaded checkerboard; sequencer RTL in Icarus | tt | 60 min | 33.9 min | 67.7 |
+| rows16 | 16 words, one per row, column = row mod 4, sequencer RTL in Icarus; prints the peak of the unselected wordlines and any change of Q while LAT is low | all five | 60 min | 16.8 min | 82.0 |
+| access | two opposite words read in turn, slowest bit | ss at -40 and 85 C | 30 min (default) | 4.5 min | 8.3 |
+| sense | one slice with its 64 cells, 40 mismatch samples. After a first write, six blocks of a write of the next column, a full-swing read of the opposite data and a small-signal read: +40, -40, +20 and -20 mV after a read of the opposite data, then -40 and +40 mV after a read of the same data. A calibration pass of the first two blocks sets the steps | all five | 30 min (default) | 1.0 min | 144.2 |
+| wakeup | long sleep, then PD released just too late for an edge, mid-cycle, and a wake-up by reset; compares all 256 cells | all five | 30 min (default) | 6.5 min | 23.9 |
+| sleep | long sleep with CLK stopped, VDD and VDDL current | ff | 30 min (default) | 0.9 min | 0.9 |
+| read50 | reads of opposite words every 20 ns, VDD current | tt | 30 min (default) | 4.5 min | 4.5 |
+| resetread | reset at edge 3 of a read of row 9, compares all 256 cells | ss, ff | 30 min (default) | 1.8 min | 3.6 |
+| writes | back-to-back writes to rows 5 and 10 in columns 2 and 1, then a read of each, with the kit-cell sequencer; prints the peak of every wordline outside its own accesses and compares all 256 cells | all five | 10 min | 3.4 min | 15.8 |
+| colslice: drc, lvs, pex, fault | the drawn slice in both DRC decks, LVS, extraction, and the planted layout fault | | | 0.2 min | 0.2 |
+| colslice: sense | the sense bench on the extracted slice, nominal devices | tt, ss, ff | 30 min (default) | 0.6 min | 1.8 |
+| all | | | 45 min planned | 47 min wall | 353 |
 
 Run times are from the clean-clone run named under Results, seven ngspice runs at once on 8 cores
 (array64 counts two). CPU minutes are the summed wall time of each bench's runs, which are single-
-threaded. Every bench stays under half of its limit. This run shared the machine with layout
-simulations outside CI, which raised its CPU minutes against the 202 of the quieter run of
-commit 33162ff. On a 2-core machine the whole check would take about 105 to 115 minutes of its 120,
-too close to the limit: the next benches must pay for themselves.
+threaded. Every bench but array64 stays under half of its limit. array64 took 33.9 of its 60
+minutes, over half, and the whole check summed 353 CPU minutes against 226 for the run of commit
+33ebb94 on the same circuit. The machine ran nothing else, but each run was slower than before. The
+deck of one sense sample of that run, run again on its own afterwards, took 25 s, and eight copies
+at once took 33 to 44 s each. At these speeds a 2-core machine would need 125 to 175 minutes for the
+whole check, over CI's 120, so the check does not fit a 2-core machine yet (`signoff/pending`).
 
 ## Files
 
